@@ -143,7 +143,7 @@ XBR7 NR REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.5
 XMF VDD IREF REF IREF sky130_fd_pr__nfet_01v8_lvt w=200 l=1 as=58 ad=58 ps=400.6 pd=400.6  $ W/L 200: VGS 0.25 V at 70 nA (ss, 0 C): DREF <= VDD - 5 UT; L = 0.5 reads 20 mV more
 * follower sink: half a unit on REF (IREF/20 low, IREF/2 high) and four units on REF9 (low range
 * only), so the follower runs near 85 nA low and 95 nA high at typical, plus the junction current
-* it supplies (up to 114 nA at slow_hot, high range: docs/runs/line_current.txt)
+* it supplies (up to 114 nA at slow_hot, high range: doc/runs/line_current.txt)
 XMS0 REF REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ half a unit
 XMS1 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XMS2 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58

@@ -3,7 +3,7 @@
 
 Writes one ngspice deck per corner (benches/gmid/sweep_<corner>.sp), runs each in batch in
 build/gmid/ (one thread a run, at most two runs at a time), and from the sweeps writes
-benches/gmid/<device>_<plain|dt>_<corner>.csv and docs/gmid.md.
+benches/gmid/<device>_<plain|dt>_<corner>.csv and doc/gmid.md.
 
 Each deck loads the kit as the sign-off header does for that corner (the same .param lines and
 .include list, and the same .spiceinit), never a .lib of the whole kit. Every device has W = 4 um
@@ -26,7 +26,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = ROOT / "benches" / "gmid"
 RUN = ROOT / "build" / "gmid"
-DOC = ROOT / "docs" / "gmid.md"
+DOC = ROOT / "doc" / "gmid.md"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 ME = "benches/gmid/make_tables.py"
 
@@ -49,7 +49,7 @@ VG_MAX, VG_STEP = 0.7, 0.001
 DIFF = 0.29  # drawn source/drain diffusion length, um
 # table rows: drain current per square, 1-2-5 per decade
 DENSITIES = [m * 10.0 ** e for e in range(-10, -4) for m in (1, 2, 5)] + [1e-5]
-# the design's points (docs/gmid.md): device, (W, L), currents
+# the design's points (doc/gmid.md): device, (W, L), currents
 DESIGN = [("nfet_01v8", (4, 2)), ("nfet_01v8_lvt", (4, 2)), ("pfet_01v8_lvt", (10, 1))]
 DESIGN_ID = (20e-9, 100e-9, 200e-9)
 DESIGN_JUNCTION_ID = (20e-9, 200e-9)
@@ -245,7 +245,7 @@ def write_tables(corner, cur):
 
 
 def design_points(allcur):
-    """Rows for docs/gmid.md: device, connection, corner, VG and gm/ID at the design currents."""
+    """Rows for doc/gmid.md: device, connection, corner, VG and gm/ID at the design currents."""
     rows = []
     for dev, (w, l) in DESIGN:
         for conn in CONNECTIONS:

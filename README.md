@@ -75,7 +75,7 @@ slow_hot 13.9 / 14.1 %, fast_hot 3.6 / 3.7 %; every 1 ms ramp 0.04 to 0.18 %.
 
 At typical (function bench, tt): each output 186.2 nA in the low range and 1855.8 nA in the high
 range (0.93 x nominal, by design, to centre the corners); outputs settle within 12 to 15 us of a
-RANGE edge. Quiescent current 0.53 uA. Design-review runs: docs/review.md and docs/runs/.
+RANGE edge. Quiescent current 0.53 uA. Design-review runs: doc/design_review.rst and doc/runs/.
 
 ## Commands
 
@@ -97,8 +97,8 @@ The sign-off, whole (CI runs it, then the tests, then prints `signoff/pending`):
 
     make signoff
 
-Design-review runs, each recorded in `docs/runs/` (see `docs/review.md`): `make review`
-(`review-core`, `review-lines`, `res-tc`); gm/ID tables: `make gmid` (`docs/gmid.md`).
+Design-review runs, each recorded in `doc/runs/` (see `doc/design_review.rst`): `make review`
+(`review-core`, `review-lines`, `res-tc`); gm/ID tables: `make gmid` (`doc/gmid.md`).
 
 ## Run times
 
@@ -127,7 +127,7 @@ netlist/   ptat_core, startup, range_sel, mirror_array (the four leaf blocks), b
 benches/   one ngspice deck a bench; stability.py (loop probe); gmid/ (sweeps, tables, generator)
 measure/   raw-file reader, I-V extraction, settled steps, loop gain (product code)
 signoff/   biasgen.toml (configuration), biasgen.limits.toml (locked copy), pending
-docs/      design-notes.md (failures, causes, fixes), review.md (design review, each finding's run),
+doc/      design-notes.md (failures, causes, fixes), review.md (design review, each finding's run),
            gmid.md, runs/ (recorded review runs)
 tests/     pytest tests; cases/ (inputs written here)
 ```

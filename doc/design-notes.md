@@ -24,7 +24,7 @@ corner; later figures come from `signoff sim` itself.
    `res_xhigh_po_tc` (the kit's subckt, body times 1 + tc1 (T - 25) + tc2 (T - 25)^2, tc1 from the
    corner's sheet parameter, and the body's 4kT/R noise, which the behavioural body lacks) and is
    listed as part of ptat_core's schematic. The res_tc bench holds it to the card's formula
-   within 0.0008 % at 0 and 70 C (make res-tc, docs/runs/res_tc.txt).
+   within 0.0008 % at 0 and 70 C (make res-tc, doc/runs/res_tc.txt).
 3. **Trapezoidal ringing.** The IREF branch current read 140 nA and 219 nA on alternate time
    points of a settled high-range run (typical, 0.9 V) while every node voltage stood still to
    four digits; the pin currents of the compliance and rout benches alternated by 2e-11 A. Fix:
@@ -73,7 +73,7 @@ corner; later figures come from `signoff sim` itself.
 14. **DREF too high at 0.7 V.** At slow, cold in the high range DREF reached 0.67 V, the IREF
     PMOS lost saturation and the output read 44 % low. Fix: bottoms at W/L 4 (12/3) for a lower
     REF, the follower at W/L 200 and its sink at half a unit: DREF 0.555 V, the IREF PMOS 145 mV
-    (6 UT) from VDD (docs/runs/core.txt).
+    (6 UT) from VDD (doc/runs/core.txt).
 15. **The replica's ratio moved with the IBIAS units' length.** With the core's units at L = 8
     and the IBIAS units at L = 1, IBIAS came out at IREF/2 and more, past the five replica
     bottoms' capacity: CB rose and the bottoms' VDS reached 0.37 V at typical. Fix: W/L 4/1
