@@ -1,30 +1,17 @@
-* range_sel: RANGE decoder. Ports: VDD VSS RANGE PG PGB REF REF9
-*
-* RANGE = 0 (low range, 200 nA): REF9 joined to REF (ten reference bottoms live), PGB at VSS
-*   (the nine switched IBIAS units of ptat_core have their sources there: off, IBIAS x1).
-* RANGE = 1 (high range, 2 uA): REF9 pulled to VSS (one reference bottom live), PGB at VDD
-*   (IBIAS x10).
-* Gates, wells and the IBIAS units' sources switch, never a drain: no switch sits in an output
-* path, and no node floats (design review R3). RANGE is a static CMOS input and must be driven to
-* a rail. PG is not switched here (the port stays for the core's wiring; nothing connects to it).
-* The inverter RB is standard-Vt logic (no static current at the rails).
-* PGB's driver carries IBIAS's nine units (up to 1 uA): its p device is lvt, W/L 40, so that
-*   it drops under 2 mV at 0.7 V, slow, cold (the units are subthreshold: 2 mV is 2 % of IBIAS,
-*   which sets the cascodes only logarithmically).
-* The REF-REF9 pass devices carry no DC current but the REF9 well's junction current; they pass
-*   0.2 to 0.35 V from a 0.7 V supply, so they are lvt, both polarities, W/L 20/0.35 to 10 x
-*   the first cut: their resistance with the REF9 well is a pole inside the REF driver's loop.
+* range_sel: RANGE decoder of bodytied-biasgen. Ports: VDD VSS RANGE PG PGB REF REF9
+* RANGE = 0: REF9 joined to REF, PGB at VSS (IBIAS x1); RANGE = 1: REF9 at VSS, PGB at VDD (IBIAS x10).
 
 .subckt range_sel VDD VSS RANGE PG PGB REF REF9
-* ---- inverter RB = not RANGE
-XIN RB RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIP RB RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* ---- PGB = RANGE, driven: the sources of the nine switched IBIAS units
-XBN PGB RB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XBP PGB RB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* ---- REF - REF9 pass gate, on in the low range (RB high, RANGE low)
-XTN REF RB REF9 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XTP REF RANGE REF9 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* ---- REF9 pull-down, on in the high range: holds the nine idle bottoms off
-XPD REF9 RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* ---- inverter RB = not RANGE; lvt: a standard-Vt pair at 0.7 V, ss, 0 C took 30 us to raise RB
+XIN RB RANGE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ drives RB low into the lvt PMOS gates
+XIP RB RANGE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ raises RB (about 0.2 pF of gates) in under 1 us at ss, 0 C
+* ---- PGB = RANGE, driven: the sources of ptat_core's nine switched IBIAS units (up to 1 uA)
+XBN PGB RB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ empties PGB within 1 us of a falling RANGE at 0.7 V, 0 C
+XBP PGB RB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ W/L 40: under 2 mV drop at 1 uA, ss, 0 C (2 % of IBIAS)
+* ---- REF - REF9 pass gate, on in the low range; it passes 0.2 to 0.35 V from 0.7 V, so lvt both ways
+XTN REF RB REF9 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ W/L 57: with the REF9 well it is a pole in the REF loop
+XTP REF RANGE REF9 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ as XTN
+* ---- REF9 pull-down, on in the high range: holds the nine idle bottoms and four sink units off
+XPD REF9 RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ gate from the pin, VGS = VDD; standard-Vt leaks least from REF9 in the low range
+* PG is not used here: the port keeps the core's wiring.
 .ends range_sel
