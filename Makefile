@@ -10,6 +10,10 @@
 #                     (plain and DT) at tt 27 C, ss 0 C, ss 70 C, ff 70 C (about 2 s)
 #   make review       the design-review runs, each recorded in doc/runs/ (see doc/design_review.rst):
 #                     review-core (R1, R5), review-lines (R2, R3, R4), res-tc (R14)
+#   make crossings    each block's shortest bench once at every crossing of benches/crossings.toml
+#                     (design review R10, R12, R15), recorded in doc/runs/crossings.txt
+#   make mismatch-200 the mismatch bench at tt, 200 fixed-seed samples, recorded in
+#                     doc/runs/mismatch_200.txt
 # Longer sweeps that CI does not run are make targets too; their results are recorded in
 # doc/runs/, failures included.
 
@@ -19,7 +23,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/biasgen.toml
 CORNERS := tt slow_cold slow_hot fast_hot
 
-.PHONY: all gmid test sim-tt signoff pending review review-core review-lines res-tc
+.PHONY: all gmid test sim-tt signoff pending review review-core review-lines res-tc \
+        crossings crossing-runs mismatch-200
 
 all: gmid
 
@@ -79,3 +84,66 @@ mkdir -p doc/runs build; \
 cat doc/runs/$(1).txt
 endef
 
+
+# ---------------------------------------------------------------- crossings (R10, R12, R15)
+# benches/crossings.toml adds the crossings to the sign-off configuration (outside signoff/, so CI
+# never runs it). At each crossing: function (at the crossing's own supply, which also stands for
+# the stretch row's 0.6 V), startup with the 10 us ramp in each range, compliance, stability (both
+# ranges); open_output (one output at 0 V) at the 70 C corners. One signoff sim a run folder,
+# each on one core, two at a time; mismatch rows are left out (--samples 0). A run's output and
+# exit go to build/crossings/CORNER.RUN.out, its logs under build/crossings/CORNER.RUN/; the
+# summary writes every printed figure, failures too, and the table against the locked limits.
+# It exits non-zero if a run failed to run; a missed row is recorded, not fatal.
+XCONFIG  := benches/crossings.toml
+XCORNERS := ff_0c_lowv ff_70c_lowv ss_rlow_0c ss_rlow_70c ff_rhigh_0c ff_rhigh_70c \
+            sf_0c sf_70c fs_0c fs_70c tt_70c
+XHOT     := slow_hot fast_hot tt_70c
+XRUNS    := function startup_lo startup_hi compliance stability
+XOUTS    := $(foreach c,$(XCORNERS),$(foreach r,$(XRUNS),build/crossings/$(c).$(r).out)) \
+            $(foreach c,$(XHOT),build/crossings/$(c).open_output.out)
+
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings doc/runs
+	@date +%s > build/crossings/start
+	@$(MAKE) --no-print-directory -k -j2 crossing-runs || true
+	@date +%s > build/crossings/end
+	@s=0; $(PYTHON) benches/summarise_runs.py crossings --config $(XCONFIG) \
+	  --limits signoff/biasgen.limits.toml --runs build/crossings \
+	  --corners "$(XCORNERS)" --hot "$(XHOT)" > doc/runs/crossings.txt.new || s=$$?; \
+	  mv doc/runs/crossings.txt.new doc/runs/crossings.txt; \
+	  sed -n '/^# Summary/,$$p' doc/runs/crossings.txt; exit $$s
+
+crossing-runs: $(XOUTS)
+
+# CORNER.RUN: the signoff sim of one run; always completes, with its exit and wall time appended
+build/crossings/%.out:
+	@c=$(basename $*); r=$(subst .,,$(suffix $*)); \
+	v=$$(awk -v c="\"$$c\"" '$$1 == "name" { n = $$3 } $$1 == "vdd" && n == c { print $$3 }' \
+	  $(XCONFIG) signoff/biasgen.limits.toml); \
+	case $$r in \
+	  function)    a="function --at vdd=$${v:?no vdd for corner $$c}" ;; \
+	  startup_lo)  a="startup --at tramp=1e-5 --at hi_range=0" ;; \
+	  startup_hi)  a="startup --at tramp=1e-5 --at hi_range=1" ;; \
+	  *)           a="$$r" ;; \
+	esac; \
+	echo "$$c $$r: $(SIGNOFF) sim $(XCONFIG) $$a --corner $$c --samples 0 -j 1"; \
+	t0=$$(date +%s); s=0; \
+	$(SIGNOFF) sim $(XCONFIG) $$a --corner $$c --samples 0 -j 1 --out build/crossings/$* \
+	  > $@.tmp 2>&1 || s=$$?; \
+	echo "make: command $(SIGNOFF) sim $(XCONFIG) $$a --corner $$c --samples 0 -j 1" >> $@.tmp; \
+	echo "make: exit $$s seconds $$(( $$(date +%s) - t0 ))" >> $@.tmp; mv $@.tmp $@
+
+# ---------------------------------------------------------------- mismatch, 200 samples
+# The row mismatch_lo's bench at tt with 200 fixed-seed samples (seeds 1 to 200), two at a time;
+# the summary takes pair_dev_pct from each sample's log: sigma, mean, worst pair and its sample.
+# A sample that gives no figure fails the target.
+mismatch-200:
+	@rm -rf build/mismatch_200; mkdir -p build doc/runs
+	@t0=$$(date +%s); s=0; \
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out build/mismatch_200 \
+	  > build/mismatch_200.out 2>&1 || s=$$?; \
+	echo "make: command $(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 200 -j 2" >> build/mismatch_200.out; \
+	echo "make: exit $$s seconds $$(( $$(date +%s) - t0 ))" >> build/mismatch_200.out
+	@s=0; $(PYTHON) benches/summarise_runs.py mismatch --runs build/mismatch_200 \
+	  --out build/mismatch_200.out --samples 200 --corner tt > doc/runs/mismatch_200.txt.new || s=$$?; \
+	  mv doc/runs/mismatch_200.txt.new doc/runs/mismatch_200.txt; cat doc/runs/mismatch_200.txt; exit $$s
