@@ -1,5 +1,5 @@
 array: the mirror array alone, fed IREF and IBIAS through real source impedances, compliance in both ranges
-* Figures by measure.array from array.raw: compliance_pct (worst of both ranges), the eight currents.
+* Row array_compliance: measure.array reads array.raw (Design notes, Bench harness).
 .include netlist/range_sel.spice
 
 * settle times (s): after the supply ramp (low range), after the RANGE edge (high range), and on
@@ -10,9 +10,8 @@ array: the mirror array alone, fed IREF and IBIAS through real source impedances
 .param t3={t2+tedge+tset_hi}
 .param tstop={t3+tedge+tplat_hi}
 .param vref=0.5 vlow=0.25
-* feeds at nominal: IREF 200 nA in both ranges; IBIAS 100 nA low, 1 uA high (architecture, Dynamic
-* threshold); each a current source behind 1 GOhm and 50 fF, a PMOS mirror output's impedance
-.param iref=200n ibias_lo=100n ibias_hi=1u
+* each feed a current source behind 1 GOhm and 50 fF, a PMOS mirror output's impedance
+.param iref=200n ibias_lo=100n ibias_hi=1u  $ nominal feeds (architecture, Dynamic threshold)
 
 * supply ramp from 0 through a real source impedance
 Vsup vsrc 0 PWL(0 0 {tramp} {vdd})

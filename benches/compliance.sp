@@ -1,8 +1,5 @@
 compliance: worst output change at a 250 mV pin against 0.5 V, low range then high, settled steps
-* Whole generator from a supply ramp. Low range: outputs at 0.5 V until settled, then all four
-* stepped to 0.25 V; then RANGE high with the outputs back at 0.5 V, settled, and again 0.25 V.
-* The figures are taken from settled steps (design review R9) by measure.compliance, which reads
-* compliance.raw from the run folder and prints them (signoff runs it as this bench's post).
+* Rows compliance_lo, compliance_hi: measure.compliance reads compliance.raw (Design notes).
 .include netlist/biasgen.spice
 
 * settle times (s): after the supply ramp (low range), after the RANGE edge (high range), and on
@@ -37,8 +34,7 @@ Co4 out4 0 1p
 Ro4 out4 c4 1k
 Vc4 c4 0 PWL(0 {vref} {t1} {vref} {t1+tedge} {vlow} {t2} {vlow} {t2+tedge} {vref} {t3} {vref} {t3+tedge} {vlow})
 
-* currents to 1e-5 of their value (the row is 3%), at least 20 samples in each 10 us check;
-* gear: the trapezoidal rule rings point to point in the pin currents
+* currents to 1e-5 (the row is 3 %), at least 20 samples a 10 us check; gear against ringing
 .options reltol=1e-5 abstol=1e-15 method=gear
 .save v(vsrc) v(rsrc) v(c1) v(c2) v(c3) v(c4) v(out1) v(out2) v(out3) v(out4)
 + i(vc1) i(vc2) i(vc3) i(vc4)

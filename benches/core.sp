@@ -1,16 +1,5 @@
 bodytied-biasgen core bench: PTAT core headroom and current against its formula
-* Design review R1 and R5. Whole generator from a 10 us supply ramp (the core needs its start-up
-* and its loads), low range to 120 us, then high range to 220 us. Prints, settled, from the
-* schematic (device probes need signoff sim --schematic):
-*   kside_vds_mv       VDS of the core's K side, V(PG) - V(RK) (R1: at least 4 UT at 0.7 V)
-*   iref_vsd_lo_mv, iref_vsd_hi_mv   VSD of the IREF output, VDD - V(IREF) (R1: at least 4 UT)
-*   four_ut_mv         4 kT/q at the run's temperature
-*   icore_na           the 1x side's channel current (XM1)
-*   vr_mv              the voltage across R, V(RK)
-*   ut_lnk_mv          UT ln K, K = 8
-*   n_eff              vr_mv / ut_lnk_mv: the pair's effective slope factor (1 for ideal DT)
-*   iref_na            the reference leg's current, from the outputs: I(OUT1) / 1 (low range)
-* Run by `make review-core` at each corner; results in the project's Design review table (R1, R5).
+* Design review R1, R5 (make review-core; probes need --schematic); Design notes, Bench harness.
 
 .include netlist/biasgen.spice
 .param t_lo=120u t_end=220u

@@ -1,17 +1,5 @@
 bodytied-biasgen function bench: supply ramp, RANGE low, high, low; worst output error
-* Whole generator from a 10 us supply ramp, RANGE low, then high, then low again, outputs held
-* at 0.5 V through 1 kOhm with 1 pF on each pin. Prints:
-*   err_pct              worst |I/Inom - 1| x 100 over the four outputs and the three settled
-*                        phases (Inom 200 nA low, 2 uA high); 100 if any output of any phase is
-*                        outside 0.5 to 1.5 x its nominal (design review R8)
-*   i<k>_lo_na, i<k>_hi_na, i<k>_lo2_na   the twelve settled currents, nA
-*   range_up_settle_us, range_dn_settle_us   worst time from a RANGE edge until every output
-*                        stays within 2 % of its settled value (printed, unlocked: architecture,
-*                        Other budgets, "range change")
-* A phase counts as settled when its mean over the last t_avg moves less than 0.1 % against the
-* mean t_chk earlier; an unsettled phase prints no err_pct (the run fails), unless an output is
-* out of its window, which prints the failing 100 at once.
-* Rows: function_tt, function_all, vdd_0v6 (stretch, at vdd = 0.6).
+* Rows function_tt, function_all, vdd_0v6; figures and harness: Design notes, Bench harness.
 
 .include netlist/biasgen.spice
 
@@ -23,7 +11,7 @@ bodytied-biasgen function bench: supply ramp, RANGE low, high, low; worst output
 .param t_avg=2u                 $ averaging window at the end of each phase
 .param t_chk=10u                $ settledness: the same window this much earlier
 .param vout=0.5                 $ compliance source, V
-.param inom_lo=200n inom_hi=2u
+.param inom_lo=200n inom_hi=2u   $ an output outside 0.5 to 1.5 x fails (design review R8)
 
 * ---- supply through a real source impedance, ramped from 0
 Vsup vsrc 0 PWL(0 0 {tramp} {vdd})
@@ -50,8 +38,7 @@ Vc4 c4 0 {vout}
 
 .csparam t_up={t_up} t_dn={t_dn} t_end={t_end} t_avg={t_avg} t_chk={t_chk}
 .csparam inom_lo={inom_lo} inom_hi={inom_hi}
-* gear: the trapezoidal rule rings point to point in the pin currents; reltol 1e-4 resolves the
-* 0.1 % settledness check. uic: the run starts from the discharged circuit at 0 V supply.
+* gear against point-to-point ringing; reltol 1e-4 resolves the 0.1 % settled check; uic: power-up from 0 V
 .options method=gear reltol=1e-4
 .save i(vc1) i(vc2) i(vc3) i(vc4)
 .tran 50n {t_end} uic

@@ -1,18 +1,5 @@
 bodytied-biasgen quiescent-current bench: low range, supply current less delivered output current
-* Whole generator from a 10 us supply ramp, RANGE low, outputs held at 0.5 V through 1 kOhm with
-* 1 pF on each pin. The generator's VSS pin returns to ground through a 0 V source Vgnd, so the
-* current that it sinks there is measured: it is the supply current plus the four output currents
-* that the pins deliver (the outputs sink from their loads, not from VDD). Prints:
-*   iq_ua      mean over the last t_avg of (i(VSS pin) - sum of the four output currents), uA;
-*              99 if any output lies outside 0.5 to 1.5 x 200 nA (design review R8)
-*   idd_ua     mean current drawn from VDD over the same window, uA: by Kirchhoff it equals iq_ua
-*              less the RANGE pin's current (zero when RANGE is low); the two must agree within
-*              1 % + 1 nA, or no figure is printed
-*   i<k>_lo_na the four settled output currents, nA
-* Taken from a settled transient, never an operating point (a self-biased circuit, architecture,
-* Quiescent current). Settled: the mean over the last t_avg moves less than 0.1 % against the
-* mean t_chk earlier, for every output and for iq; else no figure is printed and the run fails.
-* Row: iq_lo (typical, 0.8 V, 27 C).
+* Row iq_lo: VSS return less the four outputs, checked against VDD; Design notes, Bench harness.
 
 .include netlist/biasgen.spice
 
@@ -22,7 +9,7 @@ bodytied-biasgen quiescent-current bench: low range, supply current less deliver
 .param t_avg=5u                 $ averaging window at the end
 .param t_chk=10u                $ settledness: the same window this much earlier
 .param vout=0.5                 $ compliance source, V
-.param inom_lo=200n
+.param inom_lo=200n            $ an output outside 0.5 to 1.5 x fails (design review R8)
 
 * ---- supply through a real source impedance, ramped from 0
 Vsup vsrc 0 PWL(0 0 {tramp} {vdd})
@@ -50,8 +37,7 @@ Ro4 out4 c4 1k
 Vc4 c4 0 {vout}
 
 .csparam t_end={t_end} t_avg={t_avg} t_chk={t_chk} inom_lo={inom_lo}
-* gear: the trapezoidal rule rings point to point in the pin currents; reltol 1e-4 resolves the
-* 0.1 % settledness check. uic: the run starts from the discharged circuit at 0 V supply.
+* gear against point-to-point ringing; reltol 1e-4 resolves the 0.1 % settled check; uic: power-up from 0 V
 .options method=gear reltol=1e-4
 .save i(vc1) i(vc2) i(vc3) i(vc4) i(vgnd) i(vsup)
 .tran 50n {t_end} uic

@@ -1,29 +1,13 @@
 bodytied-biasgen line bench: output change for a supply step from 0.7 to 0.9 V, both ranges
-* Whole generator, outputs held at 0.5 V through 1 kOhm with 1 pF on each pin. The bench steps
-* the supply itself, so the row's figure is the same at every corner's supply:
-*   0 to {vdd} in tramp: the generator starts at the corner's supply (the only use of {vdd};
-*   it sets where the start-up happens, not the figure), then to 0.7 V in t_edge;
-*   A: low range at 0.7 V, settled; 10 us edge to 0.9 V; B: low range at 0.9 V, settled;
-*   10 us edge back to 0.7 V with RANGE rising at its start; C: high range at 0.7 V, settled;
-*   10 us edge to 0.9 V; D: high range at 0.9 V, settled.
-* RANGE follows the supply when high (its source is the supply times a 0/1 control with 10 ns
-* edges), so the input never exceeds VDD. Prints:
-*   dev_lo_pct, dev_hi_pct   worst over the outputs of 100 |I(0.9 V) - I(0.7 V)| / I(0.7 V),
-*                            from the up-steps A -> B and C -> D; 100 for a range in which any
-*                            output lies outside 0.5 to 1.5 x its nominal (design review R8)
-*   i<k>_lo07_na, i<k>_lo09_na, i<k>_hi07_na, i<k>_hi09_na   the sixteen settled currents, nA
-* A phase counts as settled when its mean over the last t_avg moves less than 0.1 % against the
-* mean t_chk earlier; an unsettled range prints no figure (the run fails), unless an output is
-* out of its window, which prints the failing 100 at once.
-* Rows: line_lo, line_hi.
+* Rows line_lo, line_hi; phases A to D and figures: Design notes, Bench harness.
 
 .include netlist/biasgen.spice
 
 * ---- supply levels and times (tune to the circuit's settling; every window is a parameter)
 .param vlo=0.7 vhi=0.9           $ the step's two supply levels, V
-.param tramp=10u                 $ supply ramp, 0 to vdd
+.param tramp=10u                 $ supply ramp, 0 to vdd (the only use of vdd: where it starts)
 .param t_edge=10u                $ every later supply edge
-.param t_a=120u                  $ end of phase A (low range, 0.7 V)
+.param t_a=120u                  $ end of phase A (low range, 0.7 V); B low 0.9, C high 0.7, D high 0.9
 .param t_set_lo=80u              $ settling after the low-range step
 .param t_set_hi=80u              $ settling after the range change, and after the high-range step
 .param t_b={t_a+t_edge+t_set_lo}
@@ -32,7 +16,7 @@ bodytied-biasgen line bench: output change for a supply step from 0.7 to 0.9 V, 
 .param t_avg=2u                  $ averaging window at the end of each phase
 .param t_chk=10u                 $ settledness: the same window this much earlier
 .param vout=0.5                  $ compliance source, V
-.param inom_lo=200n inom_hi=2u
+.param inom_lo=200n inom_hi=2u  $ an output outside 0.5 to 1.5 x fails (design review R8)
 
 * ---- supply through a real source impedance, ramped from 0
 Vsup vsrc 0 PWL(0 0 {tramp} {vdd} {tramp+t_edge} {vlo} {t_a} {vlo} {t_a+t_edge} {vhi}
@@ -61,8 +45,7 @@ Vc4 c4 0 {vout}
 
 .csparam t_a={t_a} t_b={t_b} t_c={t_c} t_d={t_d} t_avg={t_avg} t_chk={t_chk}
 .csparam inom_lo={inom_lo} inom_hi={inom_hi}
-* gear: the trapezoidal rule rings point to point in the pin currents; reltol 1e-5 resolves
-* changes of 1e-4 of an output. uic: the run starts from the discharged circuit at 0 V supply.
+* gear against point-to-point ringing; reltol 1e-5 resolves changes of 1e-4; uic: power-up from 0 V
 .options method=gear reltol=1e-5
 .save i(vc1) i(vc2) i(vc3) i(vc4)
 .tran 50n {t_d} uic

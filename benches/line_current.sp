@@ -1,19 +1,5 @@
 bodytied-biasgen line-current bench: junction current on each gate line against its feed
-* Design review R2, R3, R4. Whole generator from a 10 us supply ramp, low range to 120 us, then
-* high range to 220 us. Each dynamic-threshold device forward-biases its source (and drain)
-* junction by its own VGS; the sum over a well is the junction current its gate line must feed.
-* Prints, settled, for the low (_lo) and high (_hi) range (device probes: signoff sim --schematic):
-*   jref_na     junction current of the REF well's units (leg, outputs, 8 replica, sink)
-*   ifol_na     the REF line driver's (follower XMF's) drain current, which feeds it
-*   jref_pct    jref over the reference current IREF, which an undriven REF would lose (R2)
-*   jref9_na, v_ref9_mv   the REF9 well's junction current and voltage (R3: joined to REF in the
-*               low range, at VSS in the high range)
-*   jcb_na      junction current of the CB well (all cascodes and the replica diode)
-*   icr_na      the replica diode's channel current; jcb_pct = jcb / (jcb + icr), the share of
-*               IBIAS that the cascode junctions take (R4: at most half)
-*   jng_na, jng_pct   the core pair's junction current, and over the 1x side's current
-*   vds_bottom_mv   VDS of an output bottom unit (OUT1, unit 0) at a 0.5 V pin (R4)
-* Run by `make review-lines` at tt, slow_hot and fast_hot; results in the project's Design review table.
+* Design review R2 to R4 (make review-lines; probes need --schematic); Design notes, Bench harness.
 
 .include netlist/biasgen.spice
 .param t_lo=120u t_end=220u

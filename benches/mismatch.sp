@@ -1,14 +1,5 @@
 bodytied-biasgen mismatch bench: relative difference between two outputs, low range, one sample
-* Whole generator from a 10 us supply ramp, RANGE low, outputs held at 0.5 V through 1 kOhm with
-* 1 pF on each pin. Sign-off draws the fixed-seed mismatch samples (samples = 40 at typical) and
-* takes the sigma of the figure over them; this deck simulates one sample. Prints:
-*   pair_dev_pct   100 (I1 - I2) / ((I1 + I2) / 2), signed; 100 if any output lies outside 0.5 to
-*                  1.5 x 200 nA (design review R8), so that a dead sample inflates the sigma
-*   i<k>_lo_na     the four settled currents, nA
-* The low range counts as settled when its mean over the last t_avg moves less than 0.1 %
-* against the mean t_chk earlier; an unsettled run prints no figure (it fails), unless an output
-* is out of its window, which prints the failing 100 at once.
-* Row: mismatch_lo (samples = 40, statistic sigma).
+* Row mismatch_lo (sign-off takes the sigma over 40 samples); figures: Design notes, Bench harness.
 
 .include netlist/biasgen.spice
 
@@ -18,7 +9,7 @@ bodytied-biasgen mismatch bench: relative difference between two outputs, low ra
 .param t_avg=2u                 $ averaging window at the end
 .param t_chk=10u                $ settledness: the same window this much earlier
 .param vout=0.5                 $ compliance source, V
-.param inom_lo=200n
+.param inom_lo=200n            $ an output outside 0.5 to 1.5 x fails (design review R8)
 
 * ---- supply through a real source impedance, ramped from 0
 Vsup vsrc 0 PWL(0 0 {tramp} {vdd})
@@ -44,8 +35,7 @@ Ro4 out4 c4 1k
 Vc4 c4 0 {vout}
 
 .csparam t_end={t_end} t_avg={t_avg} t_chk={t_chk} inom_lo={inom_lo}
-* gear: the trapezoidal rule rings point to point in the pin currents; reltol 1e-5 resolves
-* differences of 1e-4 of an output. uic: the run starts from the discharged circuit at 0 V supply.
+* gear against point-to-point ringing; reltol 1e-5 resolves differences of 1e-4; uic: power-up from 0 V
 .options method=gear reltol=1e-5
 .save i(vc1) i(vc2) i(vc3) i(vc4)
 .tran 50n {t_end} uic

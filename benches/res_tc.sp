@@ -1,14 +1,5 @@
 res_tc: poly resistor temperature coefficients and thermal noise against the kit's model cards
-* R(T)/R(27 C) at 0 and 70 C of res_xhigh_po (as corrected by netlist/kit_fixes.spice), res_high_po
-* and their series composite (the core's R, about 1 : 4.8, which zeroes the first-order TC), against the
-* card's formula written out below; and .noise of each resistor against 4kT/R. The kit's own
-* res_xhigh_po, uncorrected, is measured beside them: it shows what the fix restores.
-* The deck steps the temperature itself (0, 27, 70 C), so the corner's temperature does not apply;
-* the corner's sheet resistances do (res high: xhigh 2300, high_po 370 ohm/sq).
-* Figures: <dev>_ratio_<T>c (simulated), <dev>_card_<T>c (formula), <dev>_dev_pct_<T>c (simulated
-* over formula - 1, in %), <dev>_abs_dev_pct (R at 27 C against the formula), <dev>_noise_ratio
-* (noise density over 4kT/R at 27 C) and <dev>_noise_fa, <dev>_4ktr_fa (fA/rtHz); worst_dev_pct and
-* noise_dev_pct, the worst of them, for a row's max.
+* Design review R14 (make res-tc), at 0, 27, 70 C whatever the corner; Design notes, Bench harness.
 
 * sizes of the PTAT core's resistor: xhigh_po 0.35/15.5, high_po 0.35/523
 .include netlist/kit_fixes.spice

@@ -1,10 +1,5 @@
 rout: least output resistance at 0.4 V, low range then high, settled -+50 mV and -+25 mV steps
-* Whole generator from a supply ramp. Low range: outputs at 0.4 V until settled, then all four
-* stepped to 0.35, 0.45, 0.375 and 0.425 V; then RANGE high with the outputs back at 0.4 V,
-* settled, and the same steps. All four outputs step together, so each output's figure includes
-* what the others' steps do to the shared bias lines. measure.rout reads rout.raw from the run folder and prints
-* dV/dI per step size from the pin voltages and sink currents (design review R9: a DC slope at
-* 20 MOhm is below the default tolerances, hence reltol 1e-6 and abstol 1e-15).
+* Rows rout_hi, rout_lo: figures by measure.rout from rout.raw (Design notes, Bench harness).
 .include netlist/biasgen.spice
 
 * settle times (s): after the supply ramp (low range), after the RANGE edge (high range), and on
@@ -46,8 +41,9 @@ Co4 out4 0 1p
 Ro4 out4 c4 1k
 Vc4 c4 0 PWL(0 {v0} {t1} {v0} {t1+tedge} {v0-d1} {t2} {v0-d1} {t2+tedge} {v0+d1} {t3} {v0+d1} {t3+tedge} {v0-d2} {t4} {v0-d2} {t4+tedge} {v0+d2} {t5} {v0+d2} {t5+tedge} {v0} {t6} {v0} {t6+tedge} {v0-d1} {t7} {v0-d1} {t7+tedge} {v0+d1} {t8} {v0+d1} {t8+tedge} {v0-d2} {t9} {v0-d2} {t9+tedge} {v0+d2})
 
-* gear: the trapezoidal rule rings point to point in the pin currents (1 kOhm, 1 pF against
-* microsecond steps), by more than a 20 MOhm slope moves them
+* reltol, abstol: a 20 MOhm slope is below the defaults (design review R9); gear: the trapezoidal
+* rule rings point to point in the pin currents (1 kOhm, 1 pF against microsecond steps) by more
+* than that slope moves them
 .options reltol=1e-6 abstol=1e-15 method=gear
 .save v(vsrc) v(rsrc) v(c1) v(c2) v(c3) v(c4) v(out1) v(out2) v(out3) v(out4)
 + i(vc1) i(vc2) i(vc3) i(vc4)

@@ -1,23 +1,7 @@
 #!/usr/bin/env python3
-"""stability: phase margin of the REF line driver's loop, from its loop gain at the settled
-operating point, in one range (RANGE from the row's hi_range).
+"""stability: phase margin of the REF line driver's loop, in the range of the row's hi_range.
 
-The loop (mirror_array) runs REF -> reference leg -> DREF (the IREF net) -> follower XMF -> REF,
-all inside the block, so no port breaks it. This bench takes the block's netlist as signoff
-gives it ($SIGNOFF_NETLIST: the schematic, or the extraction once drawn), finds the follower (the
-NMOS with drain VDD, gate IREF and source REF), moves its source onto a new net REF_LPX and puts a
-loop probe between REF_LPX and REF: a voltage source VLPZ (V(REF) - V(REF_LPX)) and a current
-source ILPZ into REF, both zero at DC. Nothing else changes.
-
-1. A transient from a 10 us supply ramp (all nodes at 0) settles the whole generator; every node
-   voltage at its end is kept.
-2. An operating point with those voltages as .nodeset must give the same four output currents
-   within 1 %, or the bench fails (a self-biased circuit has more than one operating point).
-3. Two .ac runs inject Vz = 1, then Iz = 1; measure/loopgain.py forms Tv, Ti and
-   T = (Tv Ti - 1)/(Tv + Ti + 2), and its phase margin.
-Prints pm_deg (least over the loops: one loop), ugf_khz, loop_dc_db, and the four output currents
-(nA) of the operating point. An output outside 0.5 to 1.5 x its range's nominal prints
-pm_deg = 0 (design review R8). Any simulation or measurement failure exits non-zero.
+Probes the follower in the netlist that signoff gives (Design notes, Bench harness).
 """
 
 import os
@@ -35,9 +19,10 @@ from measure.loopgain import current_ratio, margin, tian, voltage_ratio  # noqa:
 from measure.raw import read_plot  # noqa: E402
 
 PROBE_NET = "REF_LPX"
-T_RAMP = 10e-6
-T_SETTLE = 150e-6
-OP_TOL = 0.01
+T_RAMP = 10e-6      # s: supply ramp, from all nodes at 0
+T_SETTLE = 150e-6   # s: end of the settling transient
+OP_TOL = 0.01       # the operating point's currents against the transient's: a self-biased
+                    # circuit has more than one operating point
 
 
 def fail(msg):
@@ -63,7 +48,11 @@ def join_continuations(text):
 
 
 def insert_probe(netlist_text):
-    """The netlist with the follower's source moved to PROBE_NET and the probe added."""
+    """The netlist with the follower's source moved to PROBE_NET and the probe added.
+
+    The follower is the NMOS in mirror_array with drain VDD, gate IREF and source REF; its
+    source goes to PROBE_NET, and VLPZ (V(REF) - V(PROBE_NET)) with ILPZ into REF, both zero at
+    DC, close the loop again. Nothing else changes. Returns (netlist, followers found)."""
     lines = join_continuations(netlist_text)
     out, inside, found = [], False, 0
     for line in lines:
@@ -179,7 +168,8 @@ def main():
             continue
         nodeset.append(".nodeset v(%s)=%.9g" % (node, plot.real(name)[-1]))
 
-    # 2. and 3. the operating point from those voltages, then the two injections
+    # 2. and 3. the operating point from those voltages (.nodeset), then the two injections,
+    # Vz = 1 and Iz = 1; measure.loopgain forms T = (Tv Ti - 1)/(Tv + Ti + 2) and its margin
     ac = ("* stability: loop probe, {what}\n" + base +
           ".param lpv={lpv} lpi={lpi}\n"
           "Vsup vsrc 0 DC {{vdd}}\nVrng rsrc 0 DC {{hi*vdd}}\n" + "\n".join(nodeset) + "\n"
@@ -211,6 +201,8 @@ def main():
     print("followers_probed = %d" % n_follower)
     print("ugf_khz = %.5g" % (m.ugf_hz / 1e3))
     print("loop_dc_db = %.4g" % (20 * np.log10(m.dc_gain)))
+    # one loop, so pm_deg is its margin; an output out of 0.5 to 1.5 x nominal fails it
+    # (design review R8)
     print("pm_deg = %.4g" % (0.0 if dead else m.pm_deg))
 
 

@@ -1,15 +1,5 @@
 bodytied-biasgen start-up bench: supply ramp of tramp, RANGE fixed, distance from final 20 us on
-* Whole generator, outputs held at 0.5 V through 1 kOhm with 1 pF on each pin. The supply ramps
-* from 0 to {vdd} in {tramp}; RANGE is fixed at {hi_range} from t = 0: its source is the ramping
-* supply times hi_range (0 or 1), through 1 kOhm, so the input never exceeds VDD. The run goes on
-* t_tail past the point that is judged, long enough to show the final value. Prints:
-*   settle_pct     worst over the outputs of 100 |I(tramp + 20 us) - I_final| / I_final
-*   dead_outputs   outputs below 10 % of nominal at the end (a surviving zero-current state)
-*   i<k>_t20_na, i<k>_final_na   the currents at tramp + 20 us and at the end, nA
-* I_final is the mean over the last t_avg; it must move less than 0.1 % against the mean t_chk
-* earlier, or neither figure is printed and the run fails. Any final output outside 0.5 to 1.5 x its
-* nominal gives settle_pct = 100 and dead_outputs = 4 (design review R8), printed at once.
-* Rows: startup_settle, startup_dead (at = tramp [10 us, 1 ms] x hi_range [0, 1]).
+* Rows startup_settle, startup_dead (at tramp x hi_range); figures: Design notes, Bench harness.
 
 .include netlist/biasgen.spice
 
@@ -17,17 +7,17 @@ bodytied-biasgen start-up bench: supply ramp of tramp, RANGE fixed, distance fro
 .param tramp=10u hi_range=0
 * ---- times (tune to the circuit's settling; every window is a parameter)
 .param t_judge=20u               $ the row's instant, after the end of the ramp
-.param t_tail=100u               $ run on past tramp + t_judge, to show the final value
+.param t_tail=100u               $ run on past tramp + t_judge, to show the final value (I_final)
 .param t_end={tramp+t_judge+t_tail}
 .param t_avg=2u                  $ averaging window at the end
 .param t_chk=10u                 $ settledness: the same window this much earlier
 .param vout=0.5                  $ compliance source, V
-.param inom={200n*(1+9*hi_range)}
+.param inom={200n*(1+9*hi_range)}  $ an output outside 0.5 to 1.5 x fails (design review R8)
 
 * ---- supply through a real source impedance, ramped from 0
 Vsup vsrc 0 PWL(0 0 {tramp} {vdd})
 Rsup vsrc vdd 1
-* ---- RANGE follows the supply when high, through 1 kOhm
+* ---- RANGE follows the supply when high (never above VDD), through 1 kOhm
 Erng rsrc 0 vsrc 0 {hi_range}
 Rrng rsrc rng 1k
 
@@ -49,9 +39,8 @@ Vc4 c4 0 {vout}
 
 .csparam tramp={tramp} t_judge={t_judge} t_end={t_end} t_avg={t_avg} t_chk={t_chk}
 .csparam inom={inom}
-* gear: the trapezoidal rule rings point to point in the pin currents; reltol 1e-4 resolves the
-* 0.1 % settledness check. uic: the run starts from the discharged circuit at 0 V supply.
-* tmax 100 ns: the instant judged is a sample of the waveform, not an average.
+* gear against point-to-point ringing; reltol 1e-4 resolves the 0.1 % settled check; uic: power-up from 0 V;
+* tmax 100 ns: the instant judged is a sample of the waveform, not an average
 .options method=gear reltol=1e-4
 .save i(vc1) i(vc2) i(vc3) i(vc4)
 .tran 100n {t_end} 0 100n uic

@@ -1,7 +1,6 @@
 """bodytied-biasgen measurement code: the figures the benches print, from ngspice's raw files.
 
-Every failure to measure raises MeasureError with a message that says what was wrong; no function
-here returns a number it could not measure.
+No function here returns a number it could not measure: it raises MeasureError, saying why.
 """
 
 

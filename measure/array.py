@@ -1,8 +1,5 @@
-"""Figures of the array bench (benches/array.sp): the compliance figures of each range, as the
-compliance bench's, and compliance_pct, the worst of the two.
-
-    python3 -m measure.array [RAW]      (default: $SIGNOFF_DIR/array.raw)
-"""
+"""Figures of the array bench (benches/array.sp): each range's compliance figures, as the
+compliance bench's, and compliance_pct, the worse of the two."""
 
 from .bench import Figures, Run, raw_path
 from . import MeasureError
@@ -25,6 +22,7 @@ class _Worst(Figures):
 
 
 def main(argv=None):
+    """python3 -m measure.array [RAW]      (default: $SIGNOFF_DIR/array.raw)"""
     argv = sys.argv if argv is None else argv
     fig = _Worst()
     try:

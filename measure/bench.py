@@ -1,12 +1,5 @@
-"""What the bench scripts share: the raw file of a run, its stepped plateaus, the four outputs'
-settled pin voltages and sink currents, and the printing of figures.
-
-The whole-generator decks (bench harness) feed the supply through node vsrc, RANGE through node
-rsrc and output k through its source node ck (Vck, behind 1 kOhm to the pin outk), and save
-v(vsrc), v(rsrc), v(c1..c4), v(out1..out4) and i(vc1..vc4). The sink current of output k is
--i(Vck). A script prints each figure as "name = number" and nothing else in that form; a figure
-it cannot measure is not printed, the reason goes to the log, and the script exits with 1.
-"""
+"""What the bench scripts share: a run's raw file cut into plateaus, the outputs' settled pins
+and sink currents, and the printing of figures."""
 
 import os
 import sys
@@ -31,7 +24,11 @@ def raw_path(default_name, argv):
 
 
 class Run:
-    """The transient of one bench run, cut into plateaus of its stimuli."""
+    """The transient of one bench run, cut into plateaus of its stimuli.
+
+    The whole-generator decks feed the supply through node vsrc, RANGE through node rsrc and
+    output k through its source node ck (Vck, behind 1 kOhm to the pin outk), and save v(vsrc),
+    v(rsrc), v(c1..c4), v(out1..out4) and i(vc1..vc4); the sink current of output k is -i(Vck)."""
 
     def __init__(self, path):
         self.plot = read_plot(path, "Transient")
@@ -78,7 +75,10 @@ class Run:
 
 
 class Figures:
-    """Prints figures as they are made; remembers whether any could not be measured."""
+    """Prints figures as they are made; remembers whether any could not be measured.
+
+    A figure is printed as "name = number" and nothing else takes that form; a figure that
+    cannot be measured is not printed, its reason goes to the log, and exit() ends with 1."""
 
     def __init__(self):
         self.failed = []

@@ -1,21 +1,4 @@
-"""Figures of the compliance bench (benches/compliance.sp), from the raw file it writes.
-
-    python3 -m measure.compliance [RAW]      (default: $SIGNOFF_DIR/compliance.raw)
-
-Per range, low then high: the four outputs' settled sink currents with their sources at 0.5 V
-(i1_lo_na ...) and at 0.25 V (i1_lo_250mv_na ...), and the worst output change
-err_lo_pct, err_hi_pct = max over outputs of 100 |I(0.25 V) - I(0.5 V)| / I(0.5 V), or 100 if
-any of those currents lies outside 0.5 to 1.5 x the range's nominal. The pins sit 1 kOhm x I
-below their sources (0.2 mV low, 2 mV high), so the low step is at or just under 250 mV.
-An output outside that window fails the figure at once; otherwise each current must move by
-less than 0.1% of nominal over the last 10 us of its plateau, or no figure is given.
-
-Where the run saved the drains of the first bottom unit of each output, v(xdut.xarr.n1_0) ...
-v(xdut.xarr.n4_0) (the mirror array's node names; the bottom's source is VSS), it also prints the
-least bottom-unit VDS over the four outputs in mV, per range, at 0.5 V (vds_bot_lo_mv ...) and at
-0.25 V (vds_bot_lo_250mv_mv ...) (design review R4), when the range's outputs are in range.
-No row judges it: a run without those nodes, or with VDS unsettled, prints a note instead.
-"""
+"""Figures of the compliance bench (benches/compliance.sp), from the raw file it writes."""
 
 
 from . import MeasureError
@@ -31,6 +14,12 @@ SETTLE_VDS = 1e-4    # V: most a bottom VDS may move over the settling window
 
 
 def measure(run, rng, fig):
+    """One range's figures: the four settled sink currents with the sources at 0.5 V
+    (i1_lo_na ...) and at 0.25 V (i1_lo_250mv_na ...), and err_<rng>_pct, the largest
+    100 |I(0.25 V) - I(0.5 V)| / I(0.5 V) over the outputs, or 100 if any of those currents lies
+    outside 0.5 to 1.5 x the range's nominal; such an output fails the figure at once, settled
+    or not. The pins sit 1 kOhm x I below their sources (0.2 mV low, 2 mV high), so the low
+    step is at or just under 250 mV."""
     nominal = NOMINAL[rng]
     p_ref = run.plateau(rng, V_REF, SETTLE_WINDOW, "%s range, outputs at %.3g V" % (rng, V_REF))
     p_low = run.plateau(rng, V_LOW, SETTLE_WINDOW, "%s range, outputs at %.3g V" % (rng, V_LOW))
@@ -38,7 +27,8 @@ def measure(run, rng, fig):
     v_low, i_low = run.ends(p_low)
     err, worst = worst_compliance_pct(i_low, i_ref, nominal)
     if worst is not None:
-        # in range: the figure stands only on settled plateaus
+        # in range: the figure stands only on settled plateaus, each current moving by less
+        # than 0.1 % of nominal over the last 10 us
         tol = SETTLE * nominal
         v_ref, i_ref = run.settled_outputs(p_ref, tol, "%s range at %.3g V" % (rng, V_REF))
         v_low, i_low = run.settled_outputs(p_low, tol, "%s range at %.3g V" % (rng, V_LOW))
@@ -62,7 +52,12 @@ def measure(run, rng, fig):
 
 
 def bottom(run, rng, p_ref, p_low, fig):
-    """Least bottom-unit VDS over the outputs at each plateau, if the run saved the nodes."""
+    """Least bottom-unit VDS over the four outputs in mV at each plateau, at 0.5 V
+    (vds_bot_lo_mv ...) and 0.25 V (vds_bot_lo_250mv_mv ...) (design review R4), from the drains
+    of each output's first bottom unit, v(xdut.xarr.n1_0) ... (the mirror array's node names;
+    the bottom's source is VSS). Called only when the range's outputs are in range. No row
+    judges it: a run without those nodes prints a note instead, and so does the caller when
+    VDS is unsettled."""
     have = [n for n in BOTTOM if n in run.plot]
     if not have:
         fig.note("%s range: no bottom-unit drain saved (%s ...): VDS not printed"
@@ -78,6 +73,7 @@ def bottom(run, rng, p_ref, p_low, fig):
 
 
 def main(argv=None):
+    """python3 -m measure.compliance [RAW]      (default: $SIGNOFF_DIR/compliance.raw)"""
     post_main("compliance.raw", measure, lambda rng: "err_%s_pct" % rng, argv)
 
 

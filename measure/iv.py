@@ -1,21 +1,7 @@
 """I-V figures of one sink output, and the settled-step figures of the compliance and rout benches.
 
-An output is described by its pin voltage V and its sink current I (positive into the pin). The
-curve functions accept points in any order. Every function raises MeasureError rather than return
-a number it could not measure: NaN or inf, an all-zero curve, too few points, a current outside
-0.5 to 1.5 x the range's nominal where a nominal is given, a fit whose relative standard error
-exceeds its bound.
-
-Readings (specification, "How the rows are measured"; design review R8 and R9):
-- compliance knee: scanning down from 0.5 V, the pin voltage where the current first falls 3%
-  below its 0.5 V value, interpolated linearly between the two points that straddle that level;
-- slope at 0.4 V: least-squares line through the points within +-50 mV of 0.4 V; its standard
-  error comes from the residuals; rout = 1 / slope;
-- compliance error: 100 |I(0.25 V) - I(0.5 V)| / I(0.5 V), from settled steps;
-- step rout: dV/dI between settled steps either side of 0.4 V, pin voltages and sink currents.
-Worst of four outputs: the largest compliance error, the least rout; an output outside 0.5 to
-1.5 x nominal turns the figure into its failing value (100 %, 0 Ohm), so a dead, zero-state or
-wrong-range circuit never passes a ratio or a slope.
+An output is its pin voltage V and its sink current I (positive into the pin); the readings follow
+the specification ("How the rows are measured") and design review R8 and R9.
 """
 
 from dataclasses import dataclass
@@ -26,6 +12,8 @@ from . import MeasureError
 
 NOMINAL = {"lo": 200e-9, "hi": 2e-6}   # A: RANGE = 0 and RANGE = 1
 IN_RANGE = (0.5, 1.5)                  # an output outside this x nominal is dead or wrong-range
+# an output outside IN_RANGE turns a figure into its failing value, so that a dead, zero-state
+# or wrong-range circuit never passes a ratio or a slope (design review R8)
 FAIL_ERR_PCT = 100.0                   # the failing compliance figure
 FAIL_ROUT = 0.0                        # the failing rout figure
 MIN_CURVE_POINTS = 5                   # fewest points of a curve, and of a slope fit
@@ -74,8 +62,8 @@ def in_range(i, nominal):
 
 
 def curve(v, i, min_points=MIN_CURVE_POINTS):
-    """The curve sorted by voltage, as two arrays; checks it is finite, long enough, has no
-    repeated voltage and is not all zero."""
+    """The curve sorted by voltage, as two arrays, from points in any order; checks it is
+    finite, long enough, has no repeated voltage and is not all zero."""
     v = _finite(v, "voltage")
     i = _finite(i, "current")
     if v.size != i.size:
@@ -100,9 +88,10 @@ def _at(v, i, v0, what):
 
 
 def knee(v, i, nominal=None, v_ref=0.5, drop=0.03):
-    """Compliance knee (V): below v_ref, the pin voltage where the current first falls `drop`
-    (3%) below I(v_ref), interpolated. With a nominal, the points from the knee up to v_ref
-    must lie within 0.5 to 1.5 x nominal. A curve that never falls that far fails."""
+    """Compliance knee (V): scanning down from v_ref, the pin voltage where the current first
+    falls `drop` (3%) below I(v_ref), interpolated linearly between the two points that straddle
+    that level. With a nominal, the points from the knee up to v_ref must lie within 0.5 to 1.5
+    x nominal. A curve that never falls that far fails."""
     v, i = curve(v, i)
     i_ref = _at(v, i, v_ref, "knee: reference")
     if i_ref <= 0:
@@ -184,7 +173,8 @@ def slope(v, i, v0=0.4, half_width=0.05, max_rel_err=0.10, nominal=None,
 # ------------------------------------------------------------------ settled-step figures
 
 def compliance_error_pct(i_low, i_ref):
-    """100 |I(0.25 V) - I(0.5 V)| / I(0.5 V) of one output, from its two settled currents."""
+    """Compliance error of one output, 100 |I(0.25 V) - I(0.5 V)| / I(0.5 V), from its two
+    settled currents (settled steps: design review R9)."""
     i_low = float(_finite([i_low], "compliance: I(0.25 V)")[0])
     i_ref = float(_finite([i_ref], "compliance: I(0.5 V)")[0])
     if i_ref <= 0:
@@ -193,8 +183,8 @@ def compliance_error_pct(i_low, i_ref):
 
 
 def step_rout(v_minus, i_minus, v_plus, i_plus, resolution=0.0):
-    """Output resistance dV/dI (Ohm) of one output from two settled steps: pin voltages
-    v_minus < v_plus and their sink currents. A current change of zero, or one not above
+    """Output resistance dV/dI (Ohm) of one output from two settled steps either side of 0.4 V:
+    pin voltages v_minus < v_plus and their sink currents. A current change of zero, or one not above
     `resolution` (A, the solver's error on the two currents), cannot be measured and fails."""
     v_minus, i_minus, v_plus, i_plus = _finite([v_minus, i_minus, v_plus, i_plus],
                                                "step rout: V-, I-, V+, I+")

@@ -1,16 +1,7 @@
-"""Loop gain from a two-run loop probe, and its phase margin.
+"""Loop gain from a two-run loop probe (Middlebrook; Tian et al.), and its phase margin.
 
-The probe is a voltage source Vz in series with the loop, between the driving side x and the
-driven side y (V(y) - V(x) = Vz), and a current source Iz into y. Run 1 injects Vz = 1 (Iz = 0),
-run 2 injects Iz = 1 (Vz = 0). With
-    Tv = -V(x) / V(y)            (run 1)
-    Ti =  Ix / Iy                (run 2; Ix = the current through Vz from y to x, Iy = 1 - Ix)
-the loop gain of the closed loop, loading on both sides included, is (Middlebrook; Tian et al.)
-    T = (Tv Ti - 1) / (Tv + Ti + 2).
-For a driver of open-circuit gain -A and output impedance Zo into a load Zl, Tv = A + Zo/Zl and
-Ti = (1 + A) Zl/Zo, and T comes out A Zl / (Zl + Zo), as it must.
-A negative-feedback loop has T > 0 at low frequency; its phase margin is 180 degrees plus the
-phase of T where |T| first falls through 1.
+The probe is a voltage source Vz in series with the loop, from the driving side x to the driven
+side y (V(y) - V(x) = Vz), and a current source Iz into y; run 1 injects Vz = 1, run 2 Iz = 1.
 """
 
 import numpy as np
@@ -19,7 +10,10 @@ from . import MeasureError
 
 
 def tian(tv, ti):
-    """Loop gain T from the voltage and current return ratios (arrays, complex)."""
+    """Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) of the closed loop, loading on both sides
+    included, from the voltage and current return ratios (arrays, complex). For a driver of
+    open-circuit gain -A and output impedance Zo into a load Zl, Tv = A + Zo/Zl and
+    Ti = (1 + A) Zl/Zo, and T comes out A Zl / (Zl + Zo), as it must."""
     tv = np.asarray(tv, dtype=complex)
     ti = np.asarray(ti, dtype=complex)
     if tv.shape != ti.shape:
@@ -40,7 +34,8 @@ def voltage_ratio(vx, vy):
 
 
 def current_ratio(ix):
-    """Ti = Ix / (1 - Ix) from run 2 (unit current injection)."""
+    """Ti = Ix / Iy = Ix / (1 - Ix) from run 2 (unit current injection), with Ix the current
+    through Vz from y to x."""
     ix = np.asarray(ix, dtype=complex)
     if np.any(ix == 1):
         raise MeasureError("loop probe: Ix is 1: a zero denominator (is the probe in the loop?)")
@@ -57,7 +52,9 @@ class Margin:
 
 
 def margin(freq, t, min_dc_gain=1.0):
-    """Phase margin of loop gain t over increasing frequencies freq. Fails (MeasureError) on
+    """Phase margin of loop gain t over increasing frequencies freq: 180 degrees plus the phase
+    of T where |T| first falls through 1 (a negative-feedback loop has T > 0 at low frequency).
+    Fails (MeasureError) on
     non-finite data, a sweep that does not rise, positive feedback at the lowest frequency
     (T not near the positive real axis), a loop gain that never exceeds min_dc_gain, and a
     loop gain that does not fall through 1 inside the sweep."""

@@ -1,10 +1,7 @@
 """Reader for ngspice raw files: binary and ascii, real and complex, one or more plots a file.
 
-The format is the one ngspice's `write` command and its batch `-r` option produce: per plot, a
-text header (Title, Date, Plotname, Flags, No. Variables, No. Points, Variables) followed by
-"Binary:" and little-endian doubles, or by "Values:" and one line per value. Nothing is guessed:
-a missing file, a header that is not ngspice's, fewer points than the header declares, a cut-off
-last point, trailing bytes and an unknown variable name each raise MeasureError.
+Nothing is guessed: what is not ngspice's format, as its `write` command and batch `-r` option
+produce it, raises MeasureError.
 """
 
 import os
@@ -188,7 +185,13 @@ def _ascii(buf, pos, path, plotname, nvars, npoints, cplx):
 
 
 def read_raw(path):
-    """All plots of an ngspice raw file, in file order, as a list of Plot."""
+    """All plots of an ngspice raw file, in file order, as a list of Plot.
+
+    Each plot is a text header (Title, Date, Plotname, Flags, No. Variables, No. Points,
+    Variables) followed by "Binary:" and little-endian doubles, or by "Values:" and one line per
+    value. A missing file, a header that is not ngspice's, fewer points than the header
+    declares, a cut-off last point and trailing bytes each raise MeasureError, and so does an
+    unknown variable name when a Plot is read."""
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise MeasureError("%s: no such raw file" % path)

@@ -1,20 +1,4 @@
-"""Figures of the output-resistance bench (benches/rout.sp), from the raw file it writes.
-
-    python3 -m measure.rout [RAW]      (default: $SIGNOFF_DIR/rout.raw)
-
-Per range, low then high: the four outputs' settled sink currents with their sources at 0.4 V
-(i1_lo_na ...), and the least output resistance at 0.4 V in MOhm, dV/dI between the settled
-steps at 0.4 V -+ 50 mV (rout_lo_mohm, rout_hi_mohm) and -+ 25 mV (rout_lo_25mv_mohm,
-rout_hi_25mv_mohm), from pin voltages and sink currents; 0 if any of those currents lies
-outside 0.5 to 1.5 x the range's nominal (design review R8, R9). The two step sizes should
-agree within 10% (R9); both are printed so that they can be compared.
-
-The deck runs with reltol = 1e-6 and abstol = 1e-15: a current change not above ten times the
-solver's error on the two currents, 10 (1e-6 (|I-| + |I+|) + 2e-15) A, is refused. Each step's
-currents must move by less than 1% of that output's current change over the last 10 us of the
-plateau, the 0.4 V currents by less than 0.1% of nominal; an output outside 0.5 to 1.5 x
-nominal fails the figure at once, settled or not.
-"""
+"""Figures of the output-resistance bench (benches/rout.sp), from the raw file it writes."""
 
 
 import numpy as np
@@ -34,6 +18,12 @@ SETTLE_PIN = 1e-5                         # V: pin voltage on a step plateau
 
 
 def measure(run, rng, fig):
+    """One range's figures: the four settled sink currents at 0.4 V (i1_lo_na ...), and the
+    least output resistance at 0.4 V in MOhm, dV/dI from pin voltages and sink currents between
+    the settled steps at 0.4 V -+ 50 mV (rout_<rng>_mohm) and -+ 25 mV (rout_<rng>_25mv_mohm);
+    0 if any of those currents lies outside 0.5 to 1.5 x the range's nominal, settled or not
+    (design review R8, R9). Both step sizes are printed, since they should agree within 10 %
+    (R9)."""
     nominal = NOMINAL[rng]
     what = "%s range at %.3g V" % (rng, V0)
     p0 = run.plateau(rng, V0, SETTLE_WINDOW, what)
@@ -54,6 +44,8 @@ def measure(run, rng, fig):
             pp = run.plateau(rng, V0 + half, SETTLE_WINDOW, "%s range at %.4g V" % (rng, V0 + half))
             vm, im = run.ends(pm)
             vp, ip = run.ends(pp)
+            # refused: a current change not above ten times the solver's error on the two
+            # currents, 10 (1e-6 (|I-| + |I+|) + 2e-15) A
             res = RESOLUTION * (RELTOL * (np.abs(im) + np.abs(ip)).max() + 2 * ABSTOL)
             rout, least = least_rout(vm, im, vp, ip, nominal, resolution=res)
             if least is None:
@@ -61,7 +53,8 @@ def measure(run, rng, fig):
                 fig.note("%s: a stepped output lies outside 0.5 to 1.5 x %.3g A: failing 0"
                          % (name, nominal))
                 continue
-            # in range: the figure stands only on settled steps
+            # in range: the figure stands only on settled steps, each current moving by less
+            # than 1 % of its output's current change over the last 10 us
             tol = SETTLE_STEP * np.abs(ip - im)
             run.settled_outputs(pm, tol, "%s, step to %.4g V" % (name, V0 - half), SETTLE_PIN)
             run.settled_outputs(pp, tol, "%s, step to %.4g V" % (name, V0 + half), SETTLE_PIN)
@@ -74,6 +67,7 @@ def measure(run, rng, fig):
 
 
 def main(argv=None):
+    """python3 -m measure.rout [RAW]      (default: $SIGNOFF_DIR/rout.raw)"""
     post_main("rout.raw", measure, lambda rng: "rout_%s_mohm rout_%s_25mv_mohm" % (rng, rng), argv)
 
 

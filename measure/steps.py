@@ -1,9 +1,7 @@
 """Plateaus of a stepped transient, and their settled values.
 
 A bench holds its stimuli (supply, RANGE and output sources, all ideal PWL nodes) constant for a
-while, then steps them. A plateau is a maximal interval over which every stimulus stays at one
-level. A response is settled on a plateau if it moves by less than a stated amount over the last
-`window` seconds before the plateau ends; its settled value is its value at the plateau's end.
+while, then steps them.
 """
 
 from dataclasses import dataclass
@@ -28,7 +26,8 @@ class Plateau:
 
 
 def plateaus(t, stimuli, tol=1e-9):
-    """The plateaus of the stimuli (dict name -> array over t), in time order. Samples whose
+    """The plateaus of the stimuli (dict name -> array over t), in time order: maximal
+    intervals over which every stimulus stays at one level. Samples whose
     stimuli differ from the previous sample's by more than tol (V) start a new plateau; ramps
     and edges become runs of short plateaus, which callers skip by length."""
     t = np.asarray(t, dtype=float)

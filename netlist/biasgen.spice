@@ -1,14 +1,10 @@
-* biasgen: top level of bodytied-biasgen.
+* biasgen: top level of bodytied-biasgen, with wire loads and well parasitics (Design notes).
 * Ports: VDD VSS RANGE OUT1 OUT2 OUT3 OUT4
-* Wires the four leaf blocks and puts the estimated wire loads and the well parasitics on the
-* nets between them. The leaf blocks come from their own files (netlist/<block>.spice), which the
-* sign-off tool supplies to every deck; this file includes only what it alone uses.
 .include netlist/wire_loads.spice
 .include netlist/well_parasitics.spice
 
 .subckt biasgen VDD VSS RANGE OUT1 OUT2 OUT3 OUT4
-* PTAT current reference: core gates NG (n pair, body-tied) and PG (p mirror); IREF to the
-* reference leg; IBIAS to the cascode bias, x1 (RANGE low) or x10 (RANGE high, PGB = PG)
+* core gates NG (DT n pair), PG (p mirror); IREF to the leg, IBIAS to the cascodes (x1 low, x10 high)
 Xcore  VDD VSS NG PG PGB IREF IBIAS             ptat_core
 Xsu    VDD VSS NG PG                            startup
 Xrs    VDD VSS RANGE PG PGB REF REF9            range_sel

@@ -1,20 +1,5 @@
 * kit_fixes: sky130_fd_pr__res_xhigh_po with its temperature coefficient and thermal noise restored.
-* Why: the kit's body resistor is behavioural (r = {expression of v()}); ngspice turns it into a
-* B-source, which drops the resbody model's tc1 = -1.47e-3 - 5e-7 x Rsheet, tc2 = 2.7e-6 (tnom 25)
-* and makes no noise: the device reads constant over temperature (-2.47e-3/K lost at 2000 ohm/sq)
-* and silent in .noise. Its heads (reshead, plain resistors) keep their TC.
-* What: a copy of the kit's subckt (sky130A combined models_resistors.spice, 2021/03/04 model)
-* that changes the body only: its expression is multiplied by 1 + tc1 (T - 25) + tc2 (T - 25)^2,
-* tc1 from the corner's own sheet parameter sw_sky130_fd_pr__res_xhigh_po_rs (-2.32e-3 at res low,
-* -2.47e-3 nominal, -2.62e-3 at res high), and rnoise/vnoise/fnoise put the body's 4kT/R across it
-* (so do not also set ngspice's enable_noisy_r, which would double it).
-* The copy is named res_xhigh_po_tc (ports and parameters as the kit's) and is read by the
-* sign-off tool's [spice] include, after the kit's models. It cannot keep the kit's name: ngspice 45
-* keeps the first of two .subckt definitions of one name ("redefinition of .subckt ... ignored"),
-* and numparam then corrupts the kit's parameters, so every run with a res_xhigh_po dies with
-* "Formula() error ... fatal error in ngspice" (Design notes). A block that draws this
-* resistor must map res_xhigh_po_tc to sky130_fd_pr__res_xhigh_po for LVS.
-* Checked by benches/res_tc.sp (R(T)/R(27 C) against the card's formula, noise against 4kT/R).
+* res_xhigh_po_tc, the kit's subckt with only its body changed (Design notes, Resistor fix).
 
 .subckt res_xhigh_po_tc r0 r1 sub mult=1
 + w=1 l=1
@@ -49,8 +34,7 @@ rbody t1 t2 resbody r = {rbody*(1+(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_r
 + (1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*
 + (sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5)) }
 
-* the body's thermal noise: rnoise (the body's value and TC) is shorted by vnoise, so it carries no
-* DC or signal current; its short-circuit noise current 4kT/R is copied across the body by fnoise
+* the body's 4kT/R: rnoise, shorted by vnoise, carries no current; fnoise copies its noise across
 rnoise nz sub resbody r = {rbody}
 vnoise nz sub 0
 fnoise t1 t2 vnoise 1

@@ -1,31 +1,8 @@
-* mirror_array: dynamic-threshold low-voltage cascode mirror, four outputs of ten stacks.
+* mirror_array: DT low-voltage cascode mirror, four outputs of ten stacks (Design notes).
 * Ports: VDD VSS IREF IBIAS REF REF9 OUT1 OUT2 OUT3 OUT4
-*
-* A stack is a DT cascode unit (gate = body = CB, W/L 2/0.5, kept small: only bottoms carry
-* matching area) over a DT bottom unit (gate = body = REF, W/L 12/3: 36 um2 for a pair sigma near
-* 1.1 % in the low range, from 1.6 mV VGS sigma of a 4/2 unit in a kit mismatch run; W/L 4
-* keeps REF, and DREF = REF + VGS(XMF), low enough for the IREF PMOS at 0.7 V).
-* Every NMOS is nfet_01v8_lvt with its body tied to its gate (design review R1, R2); transistors
-* that share a gate share one isolated p-well in deep n-well (tied to VDD):
-*   REF  : live reference bottom XBL0, 40 output bottoms, 8 replica bottoms, half a sink unit
-*   REF9 : the nine switched reference bottoms and 4 sink units (range_sel joins REF9 to REF, or
-*          pulls it to VSS)
-*   CB   : all cascodes and the replica diode XCR (the CB net is the IBIAS port)
-*   IREF : the line-driver follower XMF alone
-* Reference leg: ten stacks whose drains are DREF, the IREF port; IREF is the same in both
-* ranges, so an output carries IREF x 10/10 (low) or IREF x 10/1 (high).
-* REF is driven from VDD by the follower XMF from DREF, so that IREF sets only channel current
-* and the junction current of the ~56 units on REF comes from VDD (design review R2). The loop
-* REF -> leg -> DREF -> XMF -> REF is compensated by the capacitor XCC across the follower.
-* Cascode bias: XCR, a DT diode cascode at a high current density, on eight replica bottoms in
-* the REF well. IBIAS is 3.2 to 4.1 units' current over corners (line_current bench), about half
-* what the eight can carry, so they sit in triode near UT ln 2 and the output bottoms' VDS is set
-* by the density ratio (XCR at some 50 times an output cascode's current density: about 4.5 UT
-* more), not by matching IBIAS against IREF (second review of the plan, case 1).
-* Diffusion: as = ad = W x 0.29 um, ps = pd = 2 (W + 0.29) um.
 
 .subckt mirror_array VDD VSS IREF IBIAS REF REF9 OUT1 OUT2 OUT3 OUT4
-* reference leg: stack 0 in the REF well, stacks 1..9 with bottoms in the REF9 well
+* reference leg, drains on DREF (IREF): stack 0 in REF, 1..9 with bottoms in REF9; sized as output 1
 XBL0 NL0 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XCL0 IREF IBIAS NL0 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XBL1 NL1 REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
@@ -46,7 +23,8 @@ XBL8 NL8 REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=2
 XCL8 IREF IBIAS NL8 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XBL9 NL9 REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XCL9 IREF IBIAS NL9 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* output 1: ten stacks
+* output 1: ten stacks, as every stack: bottom W/L 12/3 (36 um2, pair sigma near 1.1 %; W/L 4 keeps
+* REF and DREF low for the IREF PMOS), cascode W/L 2/0.5 (small: only bottoms carry matching area)
 XB1_0 N1_0 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XC1_0 OUT1 IBIAS N1_0 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB1_1 N1_1 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
@@ -67,7 +45,7 @@ XB1_8 N1_8 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=2
 XC1_8 OUT1 IBIAS N1_8 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB1_9 N1_9 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XC1_9 OUT1 IBIAS N1_9 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* output 2: ten stacks
+* output 2: ten stacks, sized as output 1
 XB2_0 N2_0 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XC2_0 OUT2 IBIAS N2_0 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB2_1 N2_1 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
@@ -88,7 +66,7 @@ XB2_8 N2_8 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=2
 XC2_8 OUT2 IBIAS N2_8 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB2_9 N2_9 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XC2_9 OUT2 IBIAS N2_9 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* output 3: ten stacks
+* output 3: ten stacks, sized as output 1
 XB3_0 N3_0 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XC3_0 OUT3 IBIAS N3_0 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB3_1 N3_1 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
@@ -109,7 +87,7 @@ XB3_8 N3_8 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=2
 XC3_8 OUT3 IBIAS N3_8 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB3_9 N3_9 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XC3_9 OUT3 IBIAS N3_9 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* output 4: ten stacks
+* output 4: ten stacks, sized as output 1
 XB4_0 N4_0 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XC4_0 OUT4 IBIAS N4_0 IBIAS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB4_1 N4_1 REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
@@ -141,20 +119,13 @@ XBR6 NR REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.5
 XBR7 NR REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 * ---- REF line driver: DT follower from DREF (= IREF) in its own well, with its sink
 XMF VDD IREF REF IREF sky130_fd_pr__nfet_01v8_lvt w=200 l=1 as=58 ad=58 ps=400.6 pd=400.6  $ W/L 200: VGS 0.25 V at 70 nA (ss, 0 C): DREF <= VDD - 5 UT; L = 0.5 reads 20 mV more
-* follower sink: half a unit on REF (IREF/20 low, IREF/2 high) and four units on REF9 (low range
-* only), so the follower runs near 85 nA low and 95 nA high at typical, plus the junction current
-* it supplies (up to 114 nA at slow_hot, high range: doc/runs/line_current.txt)
-XMS0 REF REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ half a unit
-XMS1 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XMS2 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XMS3 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XMS4 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* ---- loop compensation: MIM capacitor from DREF to REF, across the follower. It adds
-* gm(leg) x Cc to the loop's damping, where a capacitor on DREF alone adds gm(follower) x C and
-* slows the start: s^2 [CD CR + Cc (CD + CR)] + s [CD gmF + gmL Cc] + gmL gmF = 0 with CR about
-* 2.5 pF (the REF well and its units) and gmL / gmF up to 2 (low range, slow corner)
+XMS0 REF REF VSS REF sky130_fd_pr__nfet_01v8_lvt w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ half a unit on REF: IREF/20 low, IREF/2 high; follower near 85 nA low, 95 nA high (tt)
+XMS1 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58  $ sink unit 1 of 4, a full unit on REF9: IREF/10 each, low range only
+XMS2 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58  $ sink unit 2 of 4, a full unit on REF9: IREF/10 each, low range only
+XMS3 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58  $ sink unit 3 of 4, a full unit on REF9: IREF/10 each, low range only
+XMS4 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58  $ sink unit 4 of 4, a full unit on REF9: IREF/10 each, low range only
+* ---- loop compensation across the follower, DREF to REF: adds gm(leg) x Cc to the damping
 XCC IREF REF sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ about 8 pF: damping near 0.8 in the high range (tt)
-* ---- cascode bias: replica diode cascode on the replica bottoms; its drain and gate are the
-* IBIAS port, the cascodes' gate line CB
+* ---- cascode bias: replica diode cascode on the replica bottoms; drain and gate are CB (IBIAS)
 XCR IBIAS IBIAS NR IBIAS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ W/L 0.28 at about 3.8 units: 50 x an output cascode's density
 .ends mirror_array

@@ -1,5 +1,5 @@
-"""Shared test set-up: the project root on sys.path, and the ngspice-written raw files that the
-reader tests read, made once a session from tests/cases/raw_cases.sp into a temporary folder."""
+"""The project root on sys.path, and the raw files of tests/cases/raw_cases.sp, made by ngspice
+once a session."""
 
 import importlib.util
 import os

@@ -1,7 +1,5 @@
-"""The compliance and rout bench scripts (measure.compliance, measure.rout) on raw files of the
-bench decks as they are now, run by ngspice around a behavioural top with known answers
-(tests/cases/linear_biasgen.spice): as they stand, with a wrong-range output, with an unsettled
-start; and on missing or truncated raw files."""
+"""measure.compliance and measure.rout on the bench decks run around a behavioural top with
+known answers (tests/cases/linear_biasgen.spice), and on missing or truncated raw files."""
 
 import importlib.util
 import os

@@ -1,5 +1,5 @@
-"""measure.iv: knee, slope and range checks on synthetic curves with known answers, on an
-ngspice-swept curve, and the settled-step figures with the worst output first and last."""
+"""measure.iv on curves with known answers, synthetic and ngspice-swept, and its settled-step
+figures with the worst output first and last."""
 
 import os
 import sys

@@ -1,17 +1,6 @@
 #!/usr/bin/env python3
 """gm/ID tables of the design's MOS devices, plain and dynamic-threshold (gate tied to body).
 
-Writes one ngspice deck per corner (benches/gmid/sweep_<corner>.sp), runs each in batch in
-build/gmid/ (one thread a run, at most two runs at a time), and from the sweeps writes
-benches/gmid/<device>_<plain|dt>_<corner>.csv and doc/gmid.md.
-
-Each deck loads the kit as the sign-off header does for that corner (the same .param lines and
-.include list, and the same .spiceinit), never a .lib of the whole kit. Every device has W = 4 um
-at L = 0.5, 1, 2 and 4 um (lvt devices also W = 0.42 at L = 0.5; pfet_01v8_lvt also 10/1, the
-design's PMOS), junction areas and perimeters from a drawn diffusion 0.29 um long
-(as = ad = 0.29 W, ps = pd = 2 (W + 0.29)), drain at 0.15 V from the source, gate (and body, DT)
-swept 0 to 0.7 V in 1 mV steps.
-
 Usage: python3 benches/gmid/make_tables.py [--jobs 2] [--ngspice ngspice]
 """
 import argparse
@@ -25,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = ROOT / "benches" / "gmid"
-RUN = ROOT / "build" / "gmid"
+RUN = ROOT / "build" / "gmid"   # where the decks run in batch, one thread a run
 DOC = ROOT / "doc" / "gmid.md"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 ME = "benches/gmid/make_tables.py"
@@ -37,16 +26,17 @@ CORNERS = {
     "ss70": ("ss", ("high", "res_high__cap_high"), 70),
     "ff70": ("ff", ("low", "res_low__cap_low"), 70),
 }
-# device: (polarity, [(W, L) um])
+# device: (polarity, [(W, L) um]): W = 4 at L = 0.5, 1, 2, 4; lvt devices also 0.42/0.5;
+# pfet_01v8_lvt also 10/1, the design's PMOS
 DEVICES = {
     "nfet_01v8": ("n", [(4, 0.5), (4, 1), (4, 2), (4, 4)]),
     "nfet_01v8_lvt": ("n", [(4, 0.5), (4, 1), (4, 2), (4, 4), (0.42, 0.5)]),
     "pfet_01v8_lvt": ("p", [(4, 0.5), (4, 1), (4, 2), (4, 4), (0.42, 0.5), (10, 1)]),
 }
 CONNECTIONS = ("plain", "dt")
-VDS = 0.15
-VG_MAX, VG_STEP = 0.7, 0.001
-DIFF = 0.29  # drawn source/drain diffusion length, um
+VDS = 0.15                      # V: drain from the source
+VG_MAX, VG_STEP = 0.7, 0.001    # V: gate (and body, DT) swept from 0
+DIFF = 0.29  # drawn source/drain diffusion length, um: as = ad = 0.29 W, ps = pd = 2 (W + 0.29)
 # table rows: drain current per square, 1-2-5 per decade
 DENSITIES = [m * 10.0 ** e for e in range(-10, -4) for m in (1, 2, 5)] + [1e-5]
 # the design's points (doc/gmid.md): device, (W, L), currents
@@ -63,6 +53,8 @@ set ngbehavior=hsa
 
 
 def header(corner):
+    """The kit as the sign-off header loads it for the corner (the same .param lines and
+    .include list, and the same .spiceinit), never a .lib of the whole kit."""
     fet, (res, rescap), temp = CORNERS[corner]
     inc = [
         f"continuous/parameters_fet_{fet}.spice",
@@ -98,6 +90,7 @@ def devices():
 
 
 def deck(corner):
+    """The sweep deck of one corner (benches/gmid/sweep_<corner>.sp)."""
     fet, _, temp = CORNERS[corner]
     out = [f"gm/ID sweep at {corner} ({fet}, {temp} C); written by {ME}, do not edit"]
     out += header(corner)
@@ -213,6 +206,7 @@ def check_monotonic(name, idr, floor=1e-11):
 
 
 def write_tables(corner, cur):
+    """benches/gmid/<device>_<plain|dt>_<corner>.csv"""
     fet, _, temp = CORNERS[corner]
     written = []
     for dev, (pol, sizes) in DEVICES.items():
@@ -311,7 +305,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
     ap.add_argument("--ngspice", default="ngspice")
     a = ap.parse_args()
-    jobs = max(1, min(a.jobs, 2))
+    jobs = max(1, min(a.jobs, 2))   # at most two ngspice runs at a time
     RUN.mkdir(parents=True, exist_ok=True)
     (RUN / ".spiceinit").write_text(SPICEINIT)
     for corner in CORNERS:

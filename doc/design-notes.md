@@ -1,9 +1,334 @@
-# Design notes: failures met, their causes and fixes
+# Design notes
 
-Each entry is a design failure seen in a simulation run, with what caused it and what changed.
-Figures are from the schematic netlists (no layout exists yet), at the corner named.
-The direct ngspice runs named here used the kit sections that `signoff sim` loads for the same
-corner; later figures come from `signoff sim` itself.
+The first section says how the circuit and its benches work. The numbered entries after it are the
+design failures seen in simulation runs, each with what caused it and what changed. Figures are from
+the schematic netlists (no layout exists yet), at the corner named; those marked "gm/ID tables" come
+from the single-device sweeps of benches/gmid/ (`make gmid`). The direct ngspice runs named in the
+failure notes used the kit sections that `signoff sim` loads for the same corner; later figures come
+from `signoff sim` itself.
+
+## How the circuit works
+
+The top level, netlist/biasgen.spice (ports VDD VSS RANGE OUT1 OUT2 OUT3 OUT4), wires the four leaf
+blocks and puts the estimated wire loads and the well parasitics on the nets between them. The
+sign-off tool supplies every deck with the leaf blocks' own files (netlist/<block>.spice), so the
+top includes only the two files that it alone uses. The core makes a PTAT current, range_sel sets
+the range, the mirror array copies the current to the four sink outputs, and the start-up kicks the
+core out of its zero-current state.
+
+Every NMOS with its body tied to its gate is nfet_01v8_lvt and every PMOS that carries bias current
+is pfet_01v8_lvt (design review R1, R2). Every MOS has the junctions of a contacted, unshared
+diffusion: as = ad = W x 0.29 um, ps = pd = 2 (W + 0.29) um.
+
+### Core
+
+netlist/ptat_core.spice is a subthreshold beta-multiplier on a dynamic-threshold (DT) NMOS pair.
+Both sides are nfet_01v8_lvt with the body tied to the gate NG, in one isolated p-well in deep
+n-well (the NG well). The 1x side XM1 is a diode; the K side is K = 8 separate units XM2_* of one
+bin, with R in their common source RK. Each unit is W/L 24/6: 144 um2 against offset, and L = 6
+against DIBL (note 12). In weak inversion the gate-source difference of the pair, UT ln K times a
+slope factor that the DT connection brings near 1, falls across R:
+
+    I = n UT ln K / R
+
+It is proportional to absolute temperature because R has a first-order TC near zero: res_xhigh_po
+(tc1 = -2.47e-3) in series with res_high_po (tc1 = +5.14e-4), about 1 : 4.8 in resistance
+(architecture, Devices). As drawn, the res_xhigh_po is 0.35 um wide, about 106 kOhm at 2000 ohm/sq,
+and the res_high_po 0.35 um wide, about 485 kOhm at 325 ohm/sq in a serpentine: high_po :
+xhigh_po = 4.6 zeroes the slope from 0 to 70 C at typical (res_tc bench). Both substrate terminals
+are at VSS. The xhigh_po device is res_xhigh_po_tc, the kit's res_xhigh_po with its TC restored
+(Resistor fix, below; design review R14).
+
+The p mirror on PG is pfet_01v8_lvt: the standard pfet_01v8 cannot bias the core inside 0.7 V
+(design review R1). Each unit is a self-cascode: XP*a (W/L 50/8, source at VDD) under XP*b
+(W/L 50/2, four times stronger, same gate), which holds XP*a's drain about UT ln 5 below VDD
+whatever the output does, for some 40 mV more headroom. Two units serve each core side (composite
+W/L about 10): VSG is about 0.48 V at 70 nA at ss, 0 C (gm/ID tables), which leaves M2 0.2 V at
+0.7 V (architecture, Headroom at 0.7 V, slow and cold). The long L is for the line budget (core
+<= 1.5 %, PMOS outputs <= 1.5 %: architecture, Other budgets): the VSD of IREF and of XP1 moves with
+the whole supply step, and the output moved 18 % from 0.7 to 0.9 V with plain L = 1 units, 6.5 %
+with L = 4, 5.3 % with L = 8 and 4.0 % with the self-cascode (slow, cold, high range; note 12). W
+stays 50: PG's gate area sets how fast the core settles after the start-up kick (Start-up settling).
+
+Outputs of the core:
+- IREF, four units (2 x the core current), feeds the reference leg of the mirror array.
+- IBIAS is one unit always on (XPB0) plus nine (XPB1 to XPB9) whose sources sit on PGB, which
+  range_sel drives to VDD in the high range (x10) and to VSS in the low range (x1). Its units are
+  W/L 4/1, about IREF/3 each (short L carries more). IBIAS only biases the cascodes, through a ratio
+  that is logarithmic in it (cascode bias, below), so its units carry neither matching area nor long
+  L.
+- The nine are switched at their sources, not at their gates: at ff, 70 C, 0.9 V the lvt mirror runs
+  at VSG = 74 mV, so a unit with its gate at VDD still carries a third of its on current (note 11).
+  With its source at VSS a unit can conduct only from IBIAS towards VSS, and only where PG sits
+  below IBIAS: at slow, cold by 0.18 V, some 0.5 nA for the nine (gm/ID tables), 1 % of the low
+  range's IBIAS. At the other corners PG is above IBIAS and they are off.
+
+The current is centred from simulation near 0.93 x nominal at typical (architecture, Accuracy): IREF
+about 186 nA. R is trimmed in design only, never on silicon.
+
+XQK is the parasitic vertical NPN under the K side's sources (n+ source, NG p-well, deep n-well at
+VDD): the kit's npn_05v5 W1L1 device scaled by m to the emitter area 8 x 6.96 um2 (m = 56; the
+device ignores mult). Its collector current flows from VDD into RK, so the K side's channel, and
+with it the mirror, carries that much less: an estimated 0.07 nA at slow_hot (VBE = 0.18 V), under
+0.1 % of the core current (design review R13). It is simulation only: no such device is drawn, and a
+layout of this block must leave it out of LVS.
+
+### Start-up
+
+netlist/startup.spice is a current comparator on node X driving an injector:
+- XSN, a plain nfet_01v8_lvt on NG (body at VSS, W/L 8), pulls X down.
+- XSP, a PMOS copy of the core current (gate PG, W/L 2/8, about a fortieth of a core side: 2 to 3 nA
+  over corners), pulls X up, with several times less current than XSN at a running core's NG (0.25
+  to 0.31 V; gm/ID tables).
+- XCX, a MIM capacitor of about 200 fF, ties X to VDD, so that X follows any supply ramp at about
+  0.6 VDD while the core is dead.
+- XI, the injector (nfet_01v8_lvt, W/L 8, gate X), then pulls the p mirror's gate PG towards VSS:
+  the mirror feeds the n pair, NG rises and the core's positive feedback takes over. XSN discharges
+  X within microseconds and XI turns off (VGS = 0).
+
+With 50 fF on X and an injector of W/L 2 the kick ran out before the core, with some 4000 um2 of
+PMOS gate on PG, could start: hence 200 fF and W/L 8 (note 10). The injector is lvt because a
+standard-Vt one (VT 0.55 V) could not start the core at ss, 0 C, 0.7 V (note 9).
+
+XSN and XSP both grow with the core current, so their ratio decides, not a fixed threshold. XSN
+grows the slower (plain: 88 mV/decade against the pair's 72) but keeps the upper hand through the
+kick's overshoot at all four corners (startup_dead is 0 in every run). The margin is not wide: with
+a mirror of half the width the kick drives XSP into strong inversion at slow, cold and the
+comparator latches (Start-up settling, attempt 3). Once the core runs, the static current is XSP's 2
+to 3 nA, and XI leaks 30 pA into PG at VGS = 0 (ff, 70 C).
+
+The first cuts failed (notes 6 to 8): a detector on NG alone shut the injector off too early at
+typical, since a running core's NG at ff, 70 C is no higher than a half-started one's at typical; an
+injector pushing NG from VDD latched on, as it raised its own detector's pull-down; a PMOS pull-down
+of PG stopped near |VTP| above VSS and could not start the core at ss, 0 C. The settling after the
+kick misses startup_settle for 10 us ramps (signoff/pending; Start-up settling).
+
+### Mirror array, REF driver and cascode bias
+
+netlist/mirror_array.spice is a DT low-voltage cascode mirror: four outputs of ten stacks. A stack
+is a DT cascode unit (gate = body = CB, W/L 2/0.5) over a DT bottom unit (gate = body = REF,
+W/L 12/3). Only the bottoms carry matching area, so the cascodes stay small. The bottom's 36 um2
+gives a pair sigma near 1.1 % in the low range, from the 1.6 mV VGS sigma of a 4/2 unit in a kit
+mismatch run; its W/L of 4 keeps REF, and DREF = REF + VGS(XMF), low enough for the IREF PMOS at
+0.7 V (note 14).
+
+Every NMOS is nfet_01v8_lvt with its body tied to its gate (design review R1, R2). Transistors that
+share a gate share one isolated p-well in deep n-well (tied to VDD):
+- REF: the live reference bottom XBL0, the 40 output bottoms, 8 replica bottoms and half a sink
+  unit;
+- REF9: the nine switched reference bottoms and 4 sink units (range_sel joins REF9 to REF, or pulls
+  it to VSS);
+- CB: all cascodes and the replica diode XCR (the CB net is the IBIAS port);
+- IREF: the follower XMF alone.
+
+The reference leg is ten stacks whose drains are DREF, the IREF port: stack 0 in the REF well,
+stacks 1 to 9 with their bottoms in the REF9 well. IREF is the same in both ranges, so an output
+carries IREF x 10/10 (low range) or IREF x 10/1 (high range).
+
+REF line driver. The follower XMF, from DREF, drives REF from VDD, so that IREF sets only channel
+current and the junction current of the ~56 units on REF comes from VDD (design review R2). At
+W/L 200 its VGS is 0.25 V at 70 nA (ss, 0 C), which keeps DREF <= VDD - 5 UT; L = 0.5 reads 20 mV
+more. Its sink is half a unit on REF (IREF/20 in the low range, IREF/2 in the high) and four units
+on REF9 (low range only), so the follower runs near 85 nA low and 95 nA high at typical, plus the
+junction current that it supplies (up to 114 nA at slow_hot, high range: doc/runs/line_current.txt;
+note 13).
+
+The loop REF -> leg -> DREF -> XMF -> REF is compensated by the MIM capacitor XCC (about 8 pF) from
+DREF to REF, across the follower. It adds gm(leg) x Cc to the loop's damping, where a capacitor on
+DREF alone adds gm(follower) x C and slows the start:
+
+    s^2 [CD CR + Cc (CD + CR)] + s [CD gmF + gmL Cc] + gmL gmF = 0
+
+with CR about 2.5 pF (the REF well and its units) and gmL / gmF up to 2 (low range, slow corner).
+With 8 pF the damping is near 0.8 in the high range at typical.
+
+Cascode bias. XCR, a DT diode cascode at a high current density (W/L 0.28), sits on eight replica
+bottoms in the REF well; its drain and gate are the IBIAS port, the cascodes' gate line CB. IBIAS is
+3.2 to 4.1 units' current over corners (line_current bench), about half what the eight bottoms can
+carry (note 15), so they sit in triode near UT ln 2. At about 3.8 units XCR runs at some 50 times an
+output cascode's current density, about 4.5 UT more VGS, and that density ratio sets the output
+bottoms' VDS, not a match of IBIAS against IREF (second review of the plan, case 1).
+
+### Wire loads and well parasitics
+
+Both sit on port nets in the top level only (schematic only), so that a drawn block's schematic
+stays clean for LVS.
+
+netlist/wire_loads.spice holds the estimated wiring capacitance of the nets between the blocks, from
+the planned floorplan at about 0.1 fF/um of metal 1-2 at minimum width: core to array nets 100 um
+(10 fF); PG and PGB run along 28 PMOS units (30 fF); REF and IBIAS (CB) span the 4 x 10 array
+(200 um, 20 fF); each output has 100 um of routing to its pin (10 fF). A drawn block loses the part
+of these that lies inside it, which its extraction carries.
+
+netlist/well_parasitics.spice holds the isolated p-wells of the port-net wells against their deep
+n-well (tied to VDD), and the deep n-well against the substrate. Areas and perimeters are from the
+planned floorplan:
+
+| well | contents | size | area, perimeter |
+|---|---|---|---|
+| NG | the core pair, 9 units of 8 x 4 um | about 20 x 25 um | 500 um2, 90 um |
+| REF | 56 units | about 60 x 70 um | 4200 um2, 260 um |
+| REF9 | 9 units | about 20 x 40 um | 800 um2, 120 um |
+| deep n-well | the array and the core | about 120 x 110 um | 13200 um2, 460 um |
+
+Each junction is a capacitor: its capacitance at its operating reverse bias, from the kit's
+diode_pw2dn and diode_ps2dn at those areas (.ac at 0.45 V and 0.8 V reverse, tt). The kit's diodes
+themselves stall the power-up transient in ngspice 45: the time step is too small within the first
+2 us of the supply ramp, or the run slows a hundredfold (note 1). The reverse leakage that the
+capacitors leave out, below 10 pA at 70 C for these areas (js = 1.5e-17 A/um2), is below 1e-4 of any
+current it would load.
+
+### Resistor fix
+
+The kit's sky130_fd_pr__res_xhigh_po has a behavioural body resistor (r = an expression of v()).
+ngspice turns it into a B-source, which drops the resbody model's TC (tc1 = -1.47e-3 - 5e-7 x
+Rsheet, tc2 = 2.7e-6, tnom 25) and makes no noise: the device reads constant over temperature
+(-2.47e-3/K lost at 2000 ohm/sq) and silent in .noise. Its heads (reshead, plain resistors) keep
+their TC.
+
+netlist/kit_fixes.spice defines res_xhigh_po_tc, a copy of the kit's subckt (sky130A combined
+models_resistors.spice, 2021/03/04 model) with the kit's ports and parameters, that changes the body
+only:
+- its expression is multiplied by 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 from the corner's own
+  sheet parameter sw_sky130_fd_pr__res_xhigh_po_rs (-2.32e-3 at res low, -2.47e-3 nominal, -2.62e-3
+  at res high); temper is live in the B-source that ngspice makes;
+- rnoise, vnoise and fnoise put the body's 4kT/R across it: rnoise (the body's value and TC) is
+  shorted by vnoise, so it carries no DC or signal current, and fnoise copies its short-circuit
+  noise current across the body. ngspice's enable_noisy_r must stay unset, or the noise doubles.
+
+The copy cannot keep the kit's name (note 2): ngspice 45 keeps the first of two .subckt definitions
+of one name ("redefinition of .subckt ... ignored"), and numparam then corrupts the kit's
+parameters, so that every run with a res_xhigh_po dies with "Formula() error ... fatal error in
+ngspice". The sign-off configuration lists the file as part of ptat_core's schematic. A block that
+draws this resistor must map res_xhigh_po_tc to sky130_fd_pr__res_xhigh_po for LVS. The res_tc bench
+checks the copy against the card's formula and against 4kT/R.
+
+### Bench harness and what each bench prints
+
+The benches are plain ngspice decks in benches/, run by `signoff` (signoff/biasgen.toml); the review
+benches run through the Makefile's review targets. Every whole-generator deck shares one harness:
+- the supply ramps from 0 through 1 Ohm, in 10 us unless the bench is about the ramp, and every node
+  starts at 0 (`uic`), as at a real power-up;
+- RANGE is driven through 1 kOhm with 10 ns edges;
+- each output has 1 pF on its pin and a compliance source (0.5 V unless stepped) through 1 kOhm; the
+  sink current of output k is -i(Vck);
+- `method=gear`: the trapezoidal rule rings point to point in the pin currents (note 3); reltol 1e-4
+  resolves the 0.1 % settledness check, 1e-5 differences of 1e-4 of an output;
+- each figure comes from a settled transient, never an operating point: the mean over the last t_avg
+  must move less than 0.1 % against the mean t_chk earlier, or the figure is not printed and the run
+  fails; a transient cut short gives no figure either;
+- the absolute output currents are printed, and an output outside 0.5 to 1.5 x its range's nominal
+  (200 nA low, 2 uA high) gives the failing figure at once, settled or not, so that a dead,
+  zero-state or wrong-range circuit never passes a ratio or a slope (design review R8).
+
+Every window is a parameter at the top of its deck, tuned to the circuit's settling (note 16). A
+figure is printed as "name = number"; a bench that writes a raw file leaves its figures to a post
+script in measure/, which follows the same rules and prints nothing for a figure that it cannot
+measure.
+
+What each bench runs and prints (a `<k>` is output 1 to 4):
+- **function** (rows function_tt, function_all, vdd_0v6, the stretch at vdd = 0.6): RANGE low, high,
+  low again after the ramp. err_pct is the worst |I/Inom - 1| x 100 over the four outputs and the
+  three settled phases (100 if any output of any phase is out of its window); i<k>_lo_na,
+  i<k>_hi_na, i<k>_lo2_na are the twelve settled currents; range_up_settle_us and range_dn_settle_us
+  are the worst times from a RANGE edge until every output stays within 2 % of its settled value
+  (printed, unlocked: architecture, Other budgets, "range change").
+- **accuracy** (iout_lo, iout_hi over an at grid of vdd x temp at three corners: 27 runs, kept
+  short): RANGE low, then high, in one run; err_lo_pct and err_hi_pct as err_pct, a range at a time,
+  and the eight currents.
+- **compliance** (compliance_lo, compliance_hi, and the project's mismatch rows): in the low range
+  the outputs sit at 0.5 V until settled, then all four step to 0.25 V; then RANGE goes high with
+  the outputs back at 0.5 V, and the same step follows. measure.compliance reads compliance.raw and
+  prints the settled currents at 0.5 V (i<k>_lo_na ...) and at 0.25 V (i<k>_lo_250mv_na ...) and
+  err_lo_pct, err_hi_pct: the worst 100 |I(0.25 V) - I(0.5 V)| / I(0.5 V) over the outputs, from
+  settled steps (design review R9). The pins sit 1 kOhm x I below their sources (0.2 mV low, 2 mV
+  high), so the low step is at or just under 250 mV. It also prints the least VDS of the outputs'
+  first bottom units (vds_bot_lo_mv, vds_bot_lo_250mv_mv ...; design review R4), which no row
+  judges.
+- **rout** (rout_hi, rout_lo, and a mismatch row): outputs at 0.4 V until settled, then stepped
+  together to 0.35, 0.45, 0.375 and 0.425 V, in the low range and again in the high; since all four
+  step at once, each output's figure includes what the others' steps do to the shared bias lines.
+  measure.rout prints the least dV/dI at 0.4 V in MOhm, from pin voltages and sink currents, for the
+  -+50 mV steps (rout_lo_mohm, rout_hi_mohm) and the -+25 mV steps (rout_lo_25mv_mohm,
+  rout_hi_25mv_mohm), 0 for a range with an output out of its window; the two step sizes should
+  agree within 10 % (design review R9). A DC slope at 20 MOhm is below the default tolerances, hence
+  reltol 1e-6 and abstol 1e-15.
+- **mismatch** (mismatch_lo: 40 fixed-seed samples at typical, statistic sigma): low range, one
+  mismatch sample a run; sign-off draws the samples and takes the sigma. pair_dev_pct is 100
+  (I1 - I2) / ((I1 + I2) / 2), signed, or 100 if any output is out of its window, so that a dead
+  sample inflates the sigma; and the four currents.
+- **line** (line_lo, line_hi): the deck steps the supply itself, so the figure is the same at every
+  corner's supply. It ramps to the corner's vdd (which sets only where the start-up happens), goes
+  to 0.7 V in t_edge, then holds four settled phases joined by 10 us edges: A, low range at 0.7 V;
+  B, low range at 0.9 V; C, high range at 0.7 V (RANGE rises at the start of the edge from B); D,
+  high range at 0.9 V. RANGE follows the supply when high (the supply times a 0/1 control with 10 ns
+  edges), so it never exceeds VDD. dev_lo_pct and dev_hi_pct are the worst 100 |I(0.9 V) - I(0.7 V)|
+  / I(0.7 V) over the outputs for A -> B and C -> D; the sixteen currents are i<k>_lo07_na,
+  i<k>_lo09_na, i<k>_hi07_na, i<k>_hi09_na.
+- **startup** (startup_settle, startup_dead, over tramp 10 us and 1 ms x hi_range 0 and 1): RANGE is
+  fixed from t = 0 (the ramping supply times hi_range, so never above VDD), and the run goes on
+  t_tail past the instant judged, tramp + 20 us. settle_pct is the worst 100 |I(tramp + 20 us) -
+  I_final| / I_final over the outputs, with I_final the settled mean at the end; dead_outputs counts
+  outputs below 10 % of nominal at the end (a surviving zero-current state); i<k>_t20_na,
+  i<k>_final_na are the currents at both instants. A final output out of its window gives
+  settle_pct = 100 and dead_outputs = 4.
+- **stability** (stability): a script, benches/stability.py. The REF driver's loop lies inside
+  mirror_array, so it takes the block's netlist as signoff gives it ($SIGNOFF_NETLIST: the
+  schematic, or the extraction once drawn), finds the follower (the NMOS with drain VDD, gate IREF
+  and source REF), moves its source onto a new net REF_LPX and puts a loop probe between REF_LPX and
+  REF: VLPZ (V(REF) - V(REF_LPX)) and ILPZ into REF, both zero at DC (note 5). A transient from a
+  10 us ramp settles the generator in the range of the row's hi_range; an operating point with its
+  final node voltages as .nodeset must give the same four currents within 1 % (a self-biased circuit
+  has more than one operating point); two .ac runs inject Vz = 1, then Iz = 1, and measure.loopgain
+  forms the loop gain (Tian) and its margin. It prints pm_deg (the least over the loops: one loop),
+  ugf_khz, loop_dc_db, op_vs_tran_pct, followers_probed and the operating point's four currents;
+  pm_deg is 0 if an output is out of its window. Any simulation or measurement failure exits
+  non-zero.
+- **iq** (iq_lo: typical, 0.8 V, 27 C): low range, with the generator's VSS pin returned to ground
+  through the 0 V source Vgnd. The current sunk there is the supply current plus the four output
+  currents, which the pins deliver (the outputs sink from their loads, not from VDD). iq_ua is the
+  mean over the last t_avg of that current less the four outputs, in uA, or 99 if an output is out
+  of its window; idd_ua is the mean current from VDD over the same window, which by Kirchhoff equals
+  iq_ua less the RANGE pin's current (zero when RANGE is low). The two must agree within 1 % + 1 nA,
+  and iq must settle as the outputs do, or no figure is printed (a self-biased circuit:
+  architecture, Quiescent current).
+- **array** (array_compliance, on the mirror array alone): the compliance bench's steps, with IREF
+  (200 nA in both ranges) and IBIAS (100 nA low, 1 uA high: architecture, Dynamic threshold and the
+  body current) fed by current sources behind 1 GOhm and 50 fF, a PMOS mirror output's impedance;
+  IBIAS steps with RANGE (1 us edge), and range_sel joins REF9 to REF or holds it at VSS as in the
+  generator. measure.array prints each range's compliance figures and compliance_pct, the worse of
+  the two.
+- **core** (review, design review R1 and R5; `make review-core` at each corner, recorded in
+  doc/runs/core.txt and the design review table): the whole generator, since the core needs its
+  start-up and its loads; low range to 120 us, then high to 220 us, read settled from device probes
+  (which need `signoff sim --schematic`): kside_vds_mv, V(PG) - V(RK), and iref_vsd_lo_mv,
+  iref_vsd_hi_mv, VDD - V(IREF), each at least 4 UT at 0.7 V (R1); four_ut_mv, 4 kT/q at the run's
+  temperature; icore_na, the 1x side's channel current; vr_mv, V(RK); ut_lnk_mv, UT ln 8;
+  n_eff = vr_mv / ut_lnk_mv, the pair's effective slope factor (1 for an ideal DT pair); iref_na,
+  the reference current read from I(OUT1) in the low range.
+- **line_current** (review, design review R2 to R4; `make review-lines` at tt, slow_hot and
+  fast_hot, recorded in doc/runs/line_current.txt and the design review table): the same two phases
+  and probes. Each DT device forward-biases its source (and drain) junction by its own VGS, and the
+  sum over a well is the junction current its gate line must feed. Per range (_lo, _hi): jref_na,
+  the REF well's junction current (leg, outputs, 8 replica bottoms, sink); ifol_na, the follower's
+  drain current, which feeds it; jref_pct, jref over IREF, which an undriven REF would lose (R2);
+  jref9_na and v_ref9_mv (R3: REF9 joined to REF in the low range, at VSS in the high); jcb_na, the
+  CB well's junction current (all cascodes and the replica diode); icr_na, the replica diode's
+  channel current, and jcb_pct = jcb / (jcb + icr), the share of IBIAS that the cascode junctions
+  take (R4: at most half); jng_na and jng_pct, the core pair's junction current and its share of the
+  1x side's current; vds_bottom_mv, the VDS of OUT1's first bottom unit at a 0.5 V pin (R4).
+- **res_tc** (review, design review R14; `make res-tc`, doc/runs/res_tc.txt): R(T)/R(27 C) at 0 and
+  70 C of res_xhigh_po_tc, res_high_po and their series composite (the core's R and sizes) against
+  the card's formula written out in the deck, and .noise of each against 4kT/R; the kit's own
+  res_xhigh_po is measured beside them, to show what the fix restores. The deck steps the
+  temperature itself (0, 27, 70 C), so the corner's temperature does not apply; its sheet
+  resistances do (res high: xhigh_po 2300, high_po 370 ohm/sq). Figures: <dev>_ratio_<T>c
+  (simulated), <dev>_card_<T>c (formula), <dev>_dev_pct_<T>c (simulated over formula - 1, in %),
+  <dev>_abs_dev_pct (R at 27 C against the formula), <dev>_noise_ratio (noise density over 4kT/R at
+  27 C), <dev>_noise_fa and <dev>_4ktr_fa (fA/rtHz), xhigh_kit_ratio_<T>c, and worst_dev_pct and
+  noise_dev_pct, the worst of them, for a row's max.
+- **gmid** (`make gmid`): benches/gmid/make_tables.py writes a sweep deck per corner, runs it and
+  writes the gm/ID tables of benches/gmid/ and their summary, doc/gmid.md.
 
 ## Simulator and kit
 
