@@ -1,19 +1,5 @@
 bodytied-biasgen open-output bench: OUT4 at 0 V, the other outputs' shift, low range then high
-* Whole generator from a 10 us supply ramp, outputs through 1 kOhm to their compliance sources
-* with 1 pF on each pin. In each range, first all four sources at 0.5 V until settled, then OUT4's
-* source stepped to 0 V (an unused output left at ground: its cascode drains forward-bias into
-* CB, design review R12) until settled; then RANGE high (10 ns edge) with OUT4 back at 0.5 V, and
-* the same two phases again. Prints, per range (lo, hi):
-*   i<k>_<r>_na        outputs 1 to 4 with all four at 0.5 V, settled, nA
-*   i<k>_<r>_open_na   outputs 1 to 3 with OUT4 at 0 V, settled, nA; i4_<r>_open_na is OUT4's own
-*                      current into ground, printed, not judged
-*   shift_<r>_pct      worst over outputs 1 to 3 of 100 |I(OUT4 at 0 V) / I(all at 0.5 V) - 1|;
-*                      100 if any of outputs 1 to 4 at 0.5 V, or 1 to 3 with OUT4 at 0 V, lies
-*                      outside 0.5 to 1.5 x the range's nominal (design review R8)
-* A phase counts as settled when the mean of each judged output over the last t_avg moves less
-* than 0.1 % against the mean t_chk earlier; a range with an unsettled phase prints no shift
-* (the run gives no figure), unless an output is out of its window, which prints 100 at once.
-* No row: run by make crossings at the 70 C corners (benches/crossings.toml).
+* Design review R12; no row (make crossings, 70 C corners); figures: Design notes, Bench harness.
 
 .include netlist/biasgen.spice
 

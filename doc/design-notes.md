@@ -298,6 +298,14 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
   IBIAS steps with RANGE (1 us edge), and range_sel joins REF9 to REF or holds it at VSS as in the
   generator. measure.array prints each range's compliance figures and compliance_pct, the worse of
   the two.
+- **open_output** (no row; design review R12, run by `make crossings` at the 70 C corners): in each
+  range all four sources at 0.5 V until settled, then OUT4's source at 0 V (an unused output left at
+  ground: its cascode drains forward-bias into CB) until settled; RANGE then rises (10 ns edge) with
+  OUT4 back at 0.5 V and the two phases repeat. Per range (lo, hi): i<k>_<r>_na, the four outputs at
+  0.5 V; i<k>_<r>_open_na, outputs 1 to 3 with OUT4 at 0 V (i4_<r>_open_na, OUT4's own current into
+  ground, is printed, not judged); shift_<r>_pct, the worst 100 |I(OUT4 at 0 V) / I(all at 0.5 V) -
+  1| over outputs 1 to 3, or 100 if any judged output is out of its window. A range with an
+  unsettled phase prints no shift.
 - **core** (review, design review R1 and R5; `make review-core` at each corner, recorded in
   doc/runs/core.txt and the design review table): the whole generator, since the core needs its
   start-up and its loads; low range to 120 us, then high to 220 us, read settled from device probes
