@@ -10,6 +10,8 @@
 #                     (plain and DT) at tt 27 C, ss 0 C, ss 70 C, ff 70 C (about 2 s)
 #   make review       the design-review runs, each recorded in doc/runs/ (see doc/design_review.rst):
 #                     review-core (R1, R5), review-lines (R2, R3, R4), res-tc (R14)
+#   make layout       the mirror array's GDS, build/gds/mirror_array.gds (layout/mirror_array.py, gdstk)
+#   make layout-png   its picture for the datasheet, doc/plots/mirror_array_layout.png
 # Longer sweeps that CI does not run are make targets too; their results are recorded in
 # doc/runs/, failures included.
 
@@ -19,7 +21,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/biasgen.toml
 CORNERS := tt slow_cold slow_hot fast_hot
 
-.PHONY: all gmid test sim-tt signoff pending review review-core review-lines res-tc
+.PHONY: all gmid test sim-tt signoff pending review review-core review-lines res-tc layout layout-png
 
 all: gmid
 
@@ -37,6 +39,13 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# always rewritten (about a second): a planted layout fault patches the script, and the GDS must follow
+layout:
+	$(PYTHON) layout/mirror_array.py build/gds/mirror_array.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/gds/mirror_array.gds doc/plots/mirror_array_layout.png
 
 review: review-core review-lines res-tc
 
