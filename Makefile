@@ -1,6 +1,7 @@
 # bodytied-biasgen: build, test, sign-off and design-review runs. Run from the project's root.
 #
-#   make              build what is built from source here: the gm/ID tables (benches/gmid/)
+#   make              build what is built from source here: the gm/ID tables (benches/gmid/) and
+#                     the mirror array's GDS (make layout)
 #   make test         the project's own tests (measurement code, loop-gain arithmetic)
 #   make sim-tt       the main job at the typical corner: the function bench, printing the four
 #                     output currents in the low, high and low range again
@@ -14,6 +15,8 @@
 #                     (design review R10, R12, R15), recorded in doc/runs/crossings.txt
 #   make mismatch-200 the mismatch bench at tt, 200 fixed-seed samples, recorded in
 #                     doc/runs/mismatch_200.txt
+#   make layout       the mirror array's GDS, build/gds/mirror_array.gds (layout/mirror_array.py, gdstk)
+#   make layout-png   its picture for the datasheet, doc/plots/mirror_array_layout.png
 # Longer sweeps that CI does not run are make targets too; their results are recorded in
 # doc/runs/, failures included.
 
@@ -24,9 +27,9 @@ CONFIG  := signoff/biasgen.toml
 CORNERS := tt slow_cold slow_hot fast_hot
 
 .PHONY: all gmid test sim-tt signoff pending review review-core review-lines res-tc \
-        crossings crossing-runs mismatch-200
+        crossings crossing-runs mismatch-200 layout layout-png
 
-all: gmid
+all: gmid layout
 
 gmid:
 	$(PYTHON) benches/gmid/make_tables.py --jobs 2
@@ -42,6 +45,13 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# always rewritten (about a second): a planted layout fault patches the script, and the GDS must follow
+layout:
+	$(PYTHON) layout/mirror_array.py build/gds/mirror_array.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/gds/mirror_array.gds doc/plots/mirror_array_layout.png
 
 review: review-core review-lines res-tc
 
