@@ -1,9 +1,8 @@
 * well_parasitics: the port-net p-wells against their deep n-well, and it against the substrate.
-* Ports: VDD VSS NG REF REF9
+* Ports: VDD VSS NG REF REF9 (each junction as its capacitance at its reverse bias: kit diode, .ac, tt)
 .subckt well_parasitics VDD VSS NG REF REF9
-* each junction as its capacitance at its reverse bias (kit diode, .ac, tt); floorplan areas
-CDNG  NG   VDD 0.19p  $ NG well, core pair: 500 um2, 90 um; diode_pw2dn at 0.45 V reverse
-CDREF REF  VDD 1.41p  $ REF well, 56 units: 4200 um2, 260 um; diode_pw2dn at 0.45 V reverse
-CDR9  REF9 VDD 0.29p  $ REF9 well, 9 units: 800 um2, 120 um; diode_pw2dn at 0.45 V reverse
-CDNW  VSS  VDD 0.97p  $ deep n-well, array and core: 13200 um2, 460 um; diode_ps2dn at 0.8 V reverse
+CDNG  NG   VDD 0.69p  $ NG well, the core pair (9 units of 24/6, not drawn): 2000 um2, 180 um; diode_pw2dn at 0.45 V reverse
+CDREF REF  VDD 0.86p  $ drawn REF island 4280 um2, 268 um: diode_pw2dn 1.41 pF less the 0.55 pF REF-VDD that Magic extracts (120 aF/um2)
+CDR9  REF9 VDD 0.18p  $ drawn REF9 island 757 um2, 131 um: diode_pw2dn 0.28 pF less the 0.10 pF REF9-VDD extracted
+CDNW  VSS  VDD 0.27p  $ deep n-well of the core (not drawn): 2600 um2, 204 um; diode_ps2dn at 0.8 V reverse; the array's is extracted (1.03 pF)
 .ends well_parasitics
