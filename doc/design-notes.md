@@ -126,12 +126,12 @@ stacks 1 to 9 with their bottoms in the REF9 well. IREF is the same in both rang
 carries IREF x 10/10 (low range) or IREF x 10/1 (high range).
 
 REF line driver. The follower XMF, from DREF, drives REF from VDD, so that IREF sets only channel
-current and the junction current of the ~56 units on REF comes from VDD (design review R2). At
+current and the junction current of the 49.5 units on REF comes from VDD (design review R2). At
 W/L 200 its VGS is 0.25 V at 70 nA (ss, 0 C), which keeps DREF <= VDD - 5 UT; L = 0.5 reads 20 mV
 more. Its sink is half a unit on REF (IREF/20 in the low range, IREF/2 in the high) and four units
 on REF9 (low range only), so the follower runs near 85 nA low and 95 nA high at typical, plus the
-junction current that it supplies (up to 114 nA at slow_hot, high range: doc/runs/line_current.txt;
-note 13).
+junction current that it supplies (206 nA in all at slow_hot, high range, of which 125 nA is the
+REF well's junctions: doc/runs/line_current.txt; note 13).
 
 The loop REF -> leg -> DREF -> XMF -> REF is compensated by the MIM capacitor XCC (about 8 pF) from
 DREF to REF, across the follower. It adds gm(leg) x Cc to the loop's damping, where a capacitor on
@@ -149,30 +149,72 @@ carry (note 15), so they sit in triode near UT ln 2. At about 3.8 units XCR runs
 output cascode's current density, about 4.5 UT more VGS, and that density ratio sets the output
 bottoms' VDS, not a match of IBIAS against IREF (second review of the plan, case 1).
 
+### Range selector
+
+netlist/range_sel.spice decodes the RANGE pin with one inverter (RB = not RANGE). In the low range
+(RANGE = 0) the pass gate XTN/XTP joins REF9 to REF, so the nine switched reference bottoms are
+live, and XBN holds PGB, the sources of the core's nine switched IBIAS units, at VSS (IBIAS x1).
+In the high range (RANGE = 1) XPD pulls REF9 to VSS and XBP raises PGB to VDD (IBIAS x10). Gates,
+wells and sources switch, never a drain, and no node floats (design review R3). Every device that
+must act at 0.7 V and 0 C is lvt: the inverter, PGB's driver (XBP W/L 40 drops under 2 mV at 1 uA)
+and both pass devices, which pass 0.2 to 0.35 V (note 19). XPD alone is standard-Vt: its gate is
+the pin, at VDD when it acts, and standard-Vt leaks least from REF9 in the low range. RANGE is a
+static CMOS input and must be driven to a rail; PG is not used here.
+
+### Layout of the mirror array
+
+layout/mirror_array.py (gdstk, `make layout`) draws the array as 86.6 x 97.0 um: one deep n-well
+under it all, an n-well ring over its edge with the VDD n-tap, n-well strips that divide four
+isolated p-well islands (REF 4280 um2, REF9 757 um2, CB 1475 um2, IREF 358 um2), lvtn over every
+island, and a VSS p-tap ring in the substrate outside. Every unit has its own p-tap strip tied in
+local interconnect to its gate and then in metal 1 to its island's gate line (body = gate). The
+REF island is a 9 x 9 array of bottoms (W/L 12/3 as two 6/3 fingers): XBL0 at the centre, the
+eight replica bottoms in the ring around it, each output's ten units in point-symmetric pairs in
+the next two rings (four in the 5 x 5 ring, six in the 7 x 7), and a ring of 32 dummies whose
+diffusions and gate sit at REF. The CB island repeats the same map for the cascodes (W/L 2/0.5,
+each above its bottom, so that every drain track runs straight up in metal 2), with dummies at
+IBIAS on its ring and above the replica bottoms. The nine switched reference bottoms and the four
+sink units stand in two REF9 columns beside the REF array, with their cascodes and the replica
+diode XCR in two outer CB columns; the follower XMF (50 fingers of 4/1) spans the top in its IREF
+island, and the 63 x 63 um MIM XCC (metal 3 = REF, metal 4 = IREF) lies over the REF array. The
+reference leg's nine REF9 bottoms sit beside the array, not around its centre: a gradient across
+the array moves the low range's reference against every output alike (accuracy, not the
+output-to-output match); in the high range the leg is XBL0 alone, at the centre. The placement
+table is checked by tests/test_layout_placement.py (each output's centroid on the centre within a
+tenth of a pitch, dummies closing every row and column, the islands' device counts against the
+schematic). The drawn array passes both DRC decks and LVS (116 devices, 10 ports), and its
+extraction (Magic, C only, 3019 fF of wiring) is what every whole-generator row simulates.
+
 ### Wire loads and well parasitics
 
 Both sit on port nets in the top level only (schematic only), so that a drawn block's schematic
 stays clean for LVS.
 
 netlist/wire_loads.spice holds the estimated wiring capacitance of the nets between the blocks, from
-the planned floorplan at about 0.1 fF/um of metal 1-2 at minimum width: core to array nets 100 um
-(10 fF); PG and PGB run along 28 PMOS units (30 fF); REF and IBIAS (CB) span the 4 x 10 array
-(200 um, 20 fF); each output has 100 um of routing to its pin (10 fF). A drawn block loses the part
-of these that lies inside it, which its extraction carries.
+the planned floorplan at about 0.1 fF/um of metal 1-2 at minimum width: nets between blocks 100 um
+(10 fF); PG and PGB run along 28 PMOS units (30 fF); each output has 100 um of routing from the
+array to its pin (10 fF). Before the array was drawn, REF and IBIAS (CB) also carried 20 fF each for
+the 200 um that they span across the 4 x 10 array; that part now lies inside the drawn array and
+comes from its extraction, so each keeps only its 10 fF between blocks.
 
 netlist/well_parasitics.spice holds the isolated p-wells of the port-net wells against their deep
-n-well (tied to VDD), and the deep n-well against the substrate. Areas and perimeters are from the
-planned floorplan:
+n-well (tied to VDD), and the deep n-well against the substrate. Each junction is a capacitor: its
+capacitance at its operating reverse bias, from the kit's diode_pw2dn and diode_ps2dn at the well's
+area and perimeter (.ac at 0.45 V and 0.8 V reverse, tt):
 
-| well | contents | size | area, perimeter |
-|---|---|---|---|
-| NG | the core pair, 9 units of 8 x 4 um | about 20 x 25 um | 500 um2, 90 um |
-| REF | 56 units | about 60 x 70 um | 4200 um2, 260 um |
-| REF9 | 9 units | about 20 x 40 um | 800 um2, 120 um |
-| deep n-well | the array and the core | about 120 x 110 um | 13200 um2, 460 um |
+| well | contents | area, perimeter | kit junction | in the top |
+|---|---|---|---|---|
+| NG | the core pair, 9 units of W/L 24/6 (not drawn; estimate) | 2000 um2, 180 um | 0.69 pF | CDNG 0.69 pF |
+| REF | the drawn REF island, 49.5 units and 32 dummies | 4280 um2, 268 um | 1.44 pF | CDREF 0.89 pF |
+| REF9 | the drawn REF9 island, 13 units and a dummy | 757 um2, 131 um | 0.28 pF | CDR9 0.18 pF |
+| deep n-well | the core's (not drawn; estimate) | 2600 um2, 204 um | 0.27 pF | CDNW 0.27 pF |
 
-Each junction is a capacitor: its capacitance at its operating reverse bias, from the kit's
-diode_pw2dn and diode_ps2dn at those areas (.ac at 0.45 V and 0.8 V reverse, tt). The kit's diodes
+Magic's extraction of the drawn array carries each island's p-well to deep n-well capacitance at
+its tech file's fixed 120 aF/um2 (0.55 pF on REF, 0.10 pF on REF9), about a third of the kit's
+junction model at the same bias; the top keeps only the remainder, so that the sum is the kit's
+figure and nothing is counted twice (design review R18; `make well-caps`, doc/runs/well_caps.txt).
+The array's deep n-well to substrate, 1.03 pF extracted, is more than the kit's diode gives for its
+area, so the top keeps only the core's part. The kit's diodes
 themselves stall the power-up transient in ngspice 45: the time step is too small within the first
 2 us of the supply ramp, or the run slows a hundredfold (note 1). The reverse leakage that the
 capacitors leave out, below 10 pA at 70 C for these areas (js = 1.5e-17 A/um2), is below 1e-4 of any
@@ -363,7 +405,8 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
    four digits; the pin currents of the compliance and rout benches alternated by 2e-11 A. Fix:
    `method=gear` in the sign-off configuration's `[spice] options`.
 4. **A BSIM4 bin that fails its own check.** pfet_01v8 at W/L 0.42/20 stops the ss runs with
-   "Pclm = -0.001 is not positive". Fix: L = 10 for the start-up's weak device of that size.
+   "Pclm = -0.001 is not positive". Fix: L = 10 for the start-up's weak device of that size (a
+   later start-up, the PMOS-copy comparator, has no such device: its weak XSP is pfet_01v8_lvt 2/8).
 5. **A loop probe at a port broke no loop.** The REF driver's loop (leg, DREF, follower, REF)
    lies inside mirror_array, so a probe between ptat_core's IREF and mirror_array's IREF measures
    only the core's output impedance. Fix: the stability bench is a script that moves the
@@ -402,7 +445,8 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
     gate's resistance with the REF9 well made a pole inside the loop, and a 3 pF capacitor on DREF
     alone damped too little. Fix: the sink is half a unit on REF and four units on REF9, the pass
     gates are 10 times wider, and a MIM capacitor across the follower (DREF to REF) adds
-    gm(leg) x Cc to the damping; the stability bench reads 59 to 64 degrees at every corner.
+    gm(leg) x Cc to the damping; the stability bench read 59 to 64 degrees at every corner on the
+    schematic, and reads 61.0 to 65.7 degrees on the extracted array (doc/runs/stability.txt).
 14. **DREF too high at 0.7 V.** At slow, cold in the high range DREF reached 0.67 V, the IREF
     PMOS lost saturation and the output read 44 % low. Fix: bottoms at W/L 4 (12/3) for a lower
     REF, the follower at W/L 200 and its sink at half a unit: DREF 0.555 V, the IREF PMOS 145 mV
@@ -427,6 +471,54 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
     the ten mismatch samples at typical still moved 1.2e-11 A over the last 10 us of a high-range
     step (1.07e-11 A allowed: 1 % of the step's current change), so rout_hi_mismatch gave no value
     there. Fix: 100 us after the RANGE edge and 80 us a step in the high range.
+
+## Range selector
+
+19. **A RANGE edge took 30 to 80 us at cold** (design review R15). range_sel's inverter was
+    standard-Vt (nfet_01v8 0.42/0.5, pfet_01v8 0.84/0.5) and so was PGB's pull-down (nfet_01v8
+    1/0.5). At 0.7 V, ss, 0 C a pfet_01v8 at VSG = 0.7 V is barely on: after RANGE fell, RB rose
+    at about 8 mV/us and reached 0.66 V 30 us after the edge, PGB stayed high and the outputs
+    held the high range; the function bench read range_dn_settle_us 38.8 at slow_cold and 81.8
+    at sf, 0 C, 0.7 V, where the last low phase did not settle and err_pct was not printed
+    (schematic, `signoff sim` and `make crossings`). At sf, 0 C the same slow RB pulsed PGB back
+    up 25 us into a 10 us supply ramp (startup settle_pct 200.9 % in the low range). Fix: the
+    inverter and PGB's pull-down are lvt (1/0.5, 4/0.5, 4/0.5): every RANGE edge now settles
+    within 16.5 us at every corner and crossing (slow_cold 15.3 / 16.3 us up / down on the
+    extracted array), against phases of 70 to 90 us.
+
+## Layout and extraction
+
+20. **Magic's full rules found 3624 markers that KLayout's deck did not** (licon.9 with psdm.5a:
+    poly contact to P-diffusion under 0.235 um). The p-tap strips of the bottom units sat 0.22 um
+    from the poly contacts, drawn to licon.14's 0.19 um; Magic counts a p+ tap as P-diffusion.
+    Fix: the tap strips, the follower's fingers and its poly bar moved up 0.03 um (0.25 um), and
+    the REF9 and IREF islands' tops with them; both decks now report zero.
+21. **Magic's p-well capacitance is a third of the kit's junction model.** The plan was to drop
+    the top's REF and REF9 well capacitors once the extraction carried them (design review R18).
+    Magic extracts the p-well to deep n-well at its tech file's fixed 120 aF/um2: 547 fF on
+    REF-VDD and 96 fF on REF9-VDD, where the kit's diode_pw2dn at the drawn islands (4280 um2,
+    268 um; 757 um2, 131 um) gives 1436 fF and 281 fF at 0.45 V reverse. Dropping CDREF would
+    have lost 0.89 pF on REF, making the REF loop and start-up look faster than the kit predicts.
+    Fix: the top keeps the remainder (CDREF 0.89 pF, CDR9 0.18 pF); `make well-caps` recomputes
+    it from the layout and fails if the netlist's values drift more than 5 % from it.
+22. **The NG well was estimated from an older core.** Its capacitor assumed 9 units of 8 x 4 um
+    (500 um2, 0.19 pF); the pair is 9 units of W/L 24/6, about 2000 um2 of well, 0.69 pF by the
+    kit's junction model. With the true figure start-up after a 10 us ramp got slower: on the
+    extracted array, slow_hot went from 14.0 to 50.6 % (low range) and 14.2 to 61.8 % (high),
+    fast_hot from 3.6 to 25.0 %, tt from 7.9 to 8.3 %; no output stays dead and every 1 ms ramp
+    still meets the row (signoff run). The row stays open (Start-up settling below): the kick and
+    the core's relaxation are set by the node capacitances, which the redesign must take as they
+    are.
+
+## Planted faults
+
+23. **A start-up that never kicks is not a dead circuit.** With the start-up's hold capacitor on
+    VSS instead of VDD (or the injector's source on VDD), X never rises and the injector never
+    acts, yet the core still starts by leakage: with 1 ms ramps at tt, slow_hot and fast_hot, and
+    within the run at fast_hot after a 10 us ramp (startup_dead 0 there). Such a fault would not
+    fail startup_dead at every corner. The planted fault is instead a wiring slip that holds the
+    core off: the injector's drain on NG instead of PG (tests/faults/startup_injector_on_ng.patch),
+    which leaves every output dead after a 10 us ramp at all four corners.
 
 ## Start-up settling: attempts so far (row startup_settle, open)
 
