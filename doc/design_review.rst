@@ -1,46 +1,211 @@
-# Design review: each finding, the file and run that cover it, and the result
+Design review: each finding, its fix and the run that covers it
+================================================================
 
-The findings are those of the design review of the plan (R1 to R14) and of its second review
-(cases 1 and 2 below). Each row names the file that implements the fix, the run that shows it,
-and what that run printed. All figures are from the schematic netlists (nothing is drawn yet).
-"signoff run" is the whole sign-off run of CI (`make signoff`); `make review` makes the
-recorded runs in doc/runs/.
+The findings are those of the design review of the plan (R1 to R14), of its second review (S1 and
+S2 below: the second review's cases 1 and 2) and of the review of the first build and of the plan
+for the drawn array and the model (R15 to R20). Severity: *high*, a row fails or the circuit does
+not work; *medium*, a figure could be wrong or unguarded; *low*, a record or a document is missing.
 
-| R | finding (short) | fix, in | covered by | result |
-|---|---|---|---|---|
-| R1 | pfet_01v8 cannot bias the core at 0.7 V | every bias PMOS pfet_01v8_lvt (netlist/ptat_core.spice) | benches/core.sp, `make review-core` (doc/runs/core.txt) | slow_cold, 0.7 V: K side VDS 166 mV, IREF VSD 208 mV (low) and 145 mV (high), against 4 UT = 94 mV: met |
-| R2 | REF pays the junction current of ~56 units | DT devices lvt; REF driven from VDD by a DT follower (netlist/mirror_array.spice) | benches/line_current.sp, `make review-lines` (doc/runs/line_current.txt); iout_hi in signoff run | REF well junctions 125 nA = 73 % of IREF at slow_hot, high range, all fed by the follower (206 nA); 29 % at fast_hot; the outputs keep 10 x IREF (see iout_hi) |
-| R3 | floating idle drains; drain switch | REF9 well for the nine switched bottoms, joined to REF or held at VSS (netlist/range_sel.spice) | benches/line_current.sp; function_all in signoff run | REF9 at 210 mV (= REF) in the low range and 4 uV in the high range at slow_hot; drains are hard-wired |
-| R4 | cascode bias cannot hold VDS(bottom) in both ranges | replica diode at about 50 x the cascodes' density on eight replica bottoms in triode; IBIAS x10 with RANGE | benches/line_current.sp; benches/compliance.sp (signoff run) | VDS(bottom) 104 to 158 mV over tt, slow_hot, fast_hot, both ranges; CB junctions take 25 to 26 % of IBIAS at slow_hot (at most 50 %) |
-| R5 | DT pair not free of the slope factor; pays its junctions | lvt pair of 8 + 1 units of one bin; current centred from simulation | benches/core.sp (doc/runs/core.txt); line_current (jng_pct) | VR / (UT ln 8) = n_eff 1.04 to 1.10 over the corners; the pair's junctions are 4.9 % of the 1x side's current at slow_hot, above the 3 % budget; the accuracy rows carry it |
-| R6 | start-up budget at nominal current | start-up by PMOS-copy comparator and a held kick (netlist/startup.spice) | startup_settle, startup_dead at all four corners, both ramps, both ranges (signoff run) | see README, Results; the crossings (ff at 0 C, 0.7 V) are closed by a later issue |
-| R7 | accuracy budget hid its binding cell | budget per cell; supply term equal to the line budget | iout_lo, iout_hi over the vdd x temp grid at tt, slow_cold, fast_hot (signoff run) | see README, Results; the signed budget table is revisited with the model (later issue) |
-| R8 | benches could pass a dead circuit | every bench starts from a supply ramp, prints the four currents and fails any output outside 0.5 to 1.5 x nominal | tests/test_measure_*.py (all-zero, wrong-range, NaN, truncated raw file, missing file); each bench's guard | the tests pass (make test); a planted circuit fault that disables the start-up comes with the fault work (later issue, pending) |
-| R9 | rout below the solver's resolution | rout from settled +-50 mV steps with reltol 1e-6, abstol 1e-15, gear; measure/iv.py | tests/test_measure_iv.py (known slope; 1e-3 noise refused); rout bench prints +-50 and +-25 mV | the two step sizes agree within 1 % at every corner (691 / 694 MOhm low, 86.6 / 87.8 high at tt) |
-| R10 | no crossings planned | slow_hot corner in the locked limits | crossings make target | not built: a later issue closes it (pending) |
-| R11 | no CI-time budget | short decks, one accuracy run for both ranges | run-time table in the README; CI time | see README, Run times |
-| R12 | an open output forward-biases its cascode drains | the README and datasheet say to tie unused outputs to VDD | crossings run (one output at 0 V, 70 C) | the note is in the README; the run comes with the crossings (later issue) |
-| R13 | vertical NPN under each DT source | K side's NPN in ptat_core's netlist (kit npn_05v5, m = 56 um2 of emitter) | direct ngspice estimate at slow_hot; signoff run with the device in place | 0.07 nA at VBE = 0.18 V, under 0.1 % of the core current; bottoms' and cascodes' NPNs (collector at VDD) estimated at 1 nA and under 0.3 % of a unit: below 1 % of any budget, not added; a later issue rechecks it with the layout's areas |
-| R14 | res_xhigh_po drops its TC in ngspice | netlist/kit_fixes.spice (res_xhigh_po_tc), part of ptat_core's schematic | benches/res_tc.sp, `make res-tc` (doc/runs/res_tc.txt) | R(T)/R(27 C) within 0.0008 % of the card's formula at 0 and 70 C at every corner (worst_dev_pct); thermal noise within 0.0006 % of 4kT/R (noise_dev_pct; the kit's own device: 0.002 of it) |
+Sources of the figures: "signoff run" is the whole sign-off of CI (``make signoff``), in which every
+whole-generator row simulates Magic's extraction of the drawn mirror array with the other blocks as
+schematics; ``make review`` (``review-core``, ``review-lines``, ``res-tc``) runs its benches on the
+schematic netlists (its device probes need them), recorded in doc/runs/; ``make crossings``,
+``make mismatch-200``, ``make well-caps`` and ``make stability-runs`` run with the extracted array,
+recorded in doc/runs/. Each result names its run and netlist.
 
-## Second review of the plan
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 20 23
 
-Two cases found by reading the plan (nothing simulated). Each was run on the first-cut netlists.
-
-1. **The cascode bias replica sets IBIAS against IREF, so REF or CB runs to a rail.** Held for
-   the plan: with saturated devices the replica and the reference leg share REF and CB, and the
-   two currents agree only by chance. Fixed: the replica's bottoms sit in triode by design.
-   The first cut had five replica bottoms, which IBIAS (3.2 to 4.1 units' current over the
-   corners, as built) filled to 65 to 82 %; there are now eight, about twice what IBIAS fills, so
-   they sit near UT ln 2 (9 to 16 mV), and the diode cascode runs at some 50 times the output
-   cascodes' current density, so the output bottoms' VDS is about 4.5 UT more, whatever the two
-   currents do (VDS(bottom) 104 to 158 mV over corners and ranges, doc/runs/line_current.txt). The case stays as three rows of the
-   project's own configuration: compliance_lo_mismatch, compliance_hi_mismatch and
-   rout_hi_mismatch hold compliance and rout in each of 10 fixed-seed mismatch samples (every
-   device mismatched, the PMOS mirror and the IBIAS units included) at typical.
-2. **The K side's vertical NPN cannot be modelled on port nets.** Held for the plan: the NPN's
-   emitter is the K side's source, on top of R, which is not a port. Fixed: the NPN is inside
-   ptat_core's simulation netlist (XQK: collector VDD, base NG, emitter RK; the kit's npn_05v5
-   W1L1 times 56, the K side's source area). Its current is 0.07 nA at slow_hot (VBE = 0.18 V),
-   under 0.1 % of the core current, not the 30 % the case feared for a gain of 25: the pair's
-   source junction sits at 0.18 V, not at a unit's full VGS, since R lifts the source.
+   * - R
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - R1
+     - pfet_01v8 cannot bias the core at 0.7 V: a 100 nA PMOS diode needs VSG near 0.73 V (tt) and
+       0.80 V (ss, 0 C) against 0.56 V of room
+     - high
+     - every bias PMOS is pfet_01v8_lvt (netlist/ptat_core.spice)
+     - benches/core.sp, ``make review-core`` (doc/runs/core.txt)
+     - schematic, slow_cold, 0.7 V: K side VDS 166 mV, IREF VSD 207 mV (low) and 145 mV (high),
+       against 4 UT = 94 mV: met
+   * - R2
+     - REF pays the junction current of every bottom on it; an undriven REF would lose 30 to 65 %
+       of the high range at ss, 70 C
+     - high
+     - DT devices are lvt; REF is driven from VDD by a DT follower inside the array, a loop held
+       by the row stability (netlist/mirror_array.spice)
+     - benches/line_current.sp, ``make review-lines`` (doc/runs/line_current.txt); iout_hi in
+       signoff run
+     - schematic, slow_hot, high range: REF's junctions 72.6 % of IREF, all fed by the follower
+       (206 nA); iout_hi 27.1 % worst (slow_cold, extracted array), met
+   * - R3
+     - switched-out reference units with floating drains forward-bias their junctions; a drain
+       switch carries 9/10 of IREF
+     - high
+     - the nine switched bottoms have their own well REF9, joined to REF or held at VSS by
+       range_sel; drains hard-wired (netlist/range_sel.spice)
+     - benches/line_current.sp; function_all in signoff run
+     - schematic, slow_hot: REF9 at 210 mV (= REF) in the low range, 4 uV in the high;
+       function_all 27.1 % worst (extracted array), met
+   * - R4
+     - the cascode bias diodes forward-bias their junctions by all of CB, and one bias size
+       cannot hold VDS(bottom) in both ranges
+     - high
+     - a replica stack: a dense DT diode cascode on eight replica bottoms in triode; IBIAS x10
+       with RANGE
+     - benches/line_current.sp; benches/compliance.sp (signoff run)
+     - schematic: VDS(bottom) 104 to 158 mV over tt, slow_hot, fast_hot and both ranges; CB's
+       junctions take 25.8 % of IBIAS at slow_hot (at most 50 %); compliance 0.45 % worst
+       (extracted array), met
+   * - R5
+     - the DT pair is not free of the slope factor in BSIM4, and pays its own junctions
+     - medium
+     - lvt pair of 8 + 1 units of one bin; the current centred from simulation
+     - benches/core.sp (doc/runs/core.txt); line_current (jng_pct)
+     - schematic: n_eff 1.04 to 1.10 over the corners; the pair's junctions are 4.9 % of the
+       1x side's current at slow_hot, over the 3 % budget: the accuracy rows carry it (iout_lo
+       26.3 %, met)
+   * - R6
+     - the start-up budget was computed at nominal current; slow_cold runs at 0.73 x
+     - high
+     - start-up by a PMOS-copy comparator and a held kick (netlist/startup.spice); REF charged by
+       its driver
+     - startup_settle and startup_dead at all four corners, both ramps, both ranges (signoff run)
+     - extracted array: startup_dead 0 in all 16 runs, met; startup_settle met by every 1 ms ramp
+       (0.24 % worst), missed by every 10 us ramp (8.3 to 61.8 %): open, in signoff/pending
+       (Design notes, Start-up settling)
+   * - R7
+     - the accuracy budget hid its binding cell and disagreed with the line budget
+     - medium
+     - budget per cell of the at grid, supply term equal to the line budget, leakage signed
+     - iout_lo and iout_hi over the vdd x temp grid at tt, slow_cold, fast_hot (signoff run)
+     - extracted array: iout_lo 26.3 %, iout_hi 27.1 % (slow_cold, 0 C, 0.7 V), met; the signed
+       budget is revisited with the model (not built yet)
+   * - R8
+     - benches could pass a dead, zero-state or wrong-range circuit
+     - high
+     - every bench starts from a supply ramp, prints the four currents and fails any output
+       outside 0.5 to 1.5 x nominal; unique measure names
+     - tests/test_measure_*.py (all-zero, wrong-range, NaN, truncated and missing raw files);
+       the planted fault tests/faults/startup_injector_on_ng.patch (signoff run, faults)
+     - the tests pass (``make test``); the fault leaves every output dead after a 10 us ramp at
+       all four corners and is caught by startup_dead
+   * - R9
+     - rout as a DC slope is below ngspice's default resolution
+     - medium
+     - rout from settled +-50 mV steps with reltol 1e-6, abstol 1e-15 and gear (measure/iv.py,
+       measure/rout.py)
+     - tests/test_measure_iv.py (known slope; 1e-3 noise refused); the rout bench prints +-50 and
+       +-25 mV
+     - the two step sizes agree within 1 % at every corner; rout_hi 41.1 MOhm worst (slow_hot,
+       extracted array), met
+   * - R10
+     - no crossings were planned: ss, 70 C was no corner for several rows, ff at 0 C and 0.7 V
+       has the least injector margin
+     - high
+     - slow_hot in the locked limits; a crossings target (benches/crossings.toml)
+     - ``make crossings`` (doc/runs/crossings.txt): function, startup (10 us), compliance and
+       stability at ff, ss with res low, ff with res high, sf and fs, cold and hot, at 0.7 V
+     - extracted array: every function, compliance, stability and startup_dead figure met at
+       every crossing; startup_settle missed at each (open, as at the corners); the first run
+       found R15's case at sf, 0 C
+   * - R11
+     - no CI-time budget for about 115 whole-generator runs
+     - low
+     - short decks, one accuracy run for both ranges, faults aimed at short benches
+     - run-time table in the README; the CI run's time
+     - see the README, Run times
+   * - R12
+     - an unused output left open floats to 0 V and forward-biases its cascodes' drains into CB
+     - medium
+     - the README says to tie unused outputs to VDD (the datasheet, not built yet, will say it
+       too)
+     - benches/open_output.sp in ``make crossings`` at slow_hot, fast_hot and tt at 70 C
+     - extracted array: with OUT4 at 0 V the other outputs move at most 0.30 % (slow_hot, high
+       range), held to the compliance rows' 3 %
+   * - R13
+     - the vertical NPN under each DT source (n+ / p-well / deep n-well) draws current from VDD
+     - low
+     - the K side's NPN is in ptat_core's netlist; the array's were estimated from the drawn
+       source areas and left out, below 1 % of any budget
+     - kit npn_05v5 (W1L1, 70 C) per um2 of emitter at the VBE of a schematic slow_hot run
+       (Design notes, note 23)
+     - core: 0.07 nA, under 0.1 % of the core current; array: a cascode's NPN 4 pA (low range)
+       and 58 pA (high) against a unit's 17.5 nA and 172 nA, under 0.04 %
+   * - R14
+     - res_xhigh_po drops its TC in ngspice
+     - high
+     - netlist/kit_fixes.spice (res_xhigh_po_tc), part of ptat_core's schematic
+     - benches/res_tc.sp, ``make res-tc`` (doc/runs/res_tc.txt)
+     - R(T)/R(27 C) within 0.0008 % of the card's formula at 0 and 70 C at every corner; thermal
+       noise within 0.0006 % of 4kT/R, met
+   * - S1
+     - the cascode-bias replica balances IBIAS against IREF, so REF or CB runs to a rail when the
+       two currents differ (second review of the plan, case 1)
+     - high
+     - the replica's eight bottoms sit in triode by design, and the diode cascode runs some 50
+       times denser than an output cascode, so VDS(bottom) is set by the density ratio
+     - the project's own rows compliance_lo_mismatch, compliance_hi_mismatch, rout_hi_mismatch
+       (10 fixed-seed samples, every device mismatched; signoff run)
+     - extracted array: 0.30 %, 0.18 %, 81.2 MOhm worst, met
+   * - S2
+     - the K side's vertical NPN cannot be modelled on port nets (second review of the plan,
+       case 2)
+     - medium
+     - the NPN sits inside ptat_core's simulation netlist (collector VDD, base NG, emitter RK)
+     - every signoff run simulates it
+     - 0.07 nA at slow_hot (VBE 0.18 V), under 0.1 % of the core current: R lifts the source
+   * - R15
+     - a RANGE edge at cold: standard-Vt devices in range_sel at 0.7 V
+     - medium
+     - the inverter and PGB's pull-down are lvt (Design notes, note 19)
+     - the function bench's range_up_settle_us and range_dn_settle_us at every corner (signoff
+       run) and crossing (``make crossings``)
+     - before: 38.8 us at slow_cold and 81.8 us at sf, 0 C (a phase unsettled); now at most
+       16.3 us at the corners and 16.0 us at the crossings, extracted array
+   * - R16
+     - a planted fault in a drawn block's schematic changes nothing simulated
+     - medium
+     - a fault lives in the form that is simulated: the start-up fault in netlist/startup.spice
+       (schematic), the layout fault in layout/mirror_array.py with ``build = "make layout"``
+     - faults check of both configurations (signoff run)
+     - startup_injector_on_ng caught by startup_dead; ref9_island_merged caught by LVS (REF and
+       REF9 shorted); the model's fault goes into ptat_core when the model is built (not built
+       yet: listed in signoff/pending)
+   * - R17
+     - start-up settling is a budget for the chain (PG and the REF loop), not for each node
+     - high
+     - the start-up redesign budgets PG and the REF loop together; it is not built yet, and the
+       row stays open
+     - ``make stability-runs`` (doc/runs/stability.txt): the REF loop's UGF and phase margin on
+       the extracted array; startup_settle (signoff run)
+     - extracted array: UGF 23.4 to 46.3 kHz, phase margin 61.0 to 65.7 degrees (about 30 kHz at
+       tt: a 5 us loop, short of the 2.5 us the chain needs at slow_cold); startup_settle open
+   * - R18
+     - well capacitance counted twice once the array is extracted
+     - medium
+     - the top keeps only what the extraction lacks: Magic extracts the p-well to deep n-well at a
+       fixed 120 aF/um2, a third of the kit's junction model, so CDREF and CDR9 hold the
+       remainder and CDNW only the core's part (Design notes, note 21)
+     - ``make well-caps`` (doc/runs/well_caps.txt), which fails if the netlist's remainder is off
+       by over 5 %
+     - REF: kit 1436 fF, extracted REF-VDD 547 fF, CDREF 890 fF; REF9: 281, 96 and 180 fF;
+       every extracted capacitor on REF 1202 fF, against 1430 fF of explicit capacitance on REF in
+       the schematic before the array was drawn
+   * - R19
+     - the array's locked row has no configuration until the array is drawn
+     - low
+     - signoff/mirror_array.limits.toml copied and signoff/mirror_array.toml added in one change,
+       its items pending until the array was drawn
+     - the lock check and the pending list in CI
+     - lock passes in both configurations; array_compliance on the extracted array alone 0.68 %
+       worst (slow_hot), met
+   * - R20
+     - values.csv cannot name a figure's source
+     - medium
+     - the datasheet's generator labels each figure from the layout keys; not built yet
+     - the datasheet's source column (not built yet: listed in signoff/pending)
+     - not covered yet; until then the README names the source of each figure

@@ -12,6 +12,7 @@ XM2_4 PG NG RK NG sky130_fd_pr__nfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 
 XM2_5 PG NG RK NG sky130_fd_pr__nfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ K side unit 6 of 8
 XM2_6 PG NG RK NG sky130_fd_pr__nfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ K side unit 7 of 8
 XM2_7 PG NG RK NG sky130_fd_pr__nfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ K side unit 8 of 8
+XCN NG VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF: with the well junction (0.69 pF to VDD) it halves what a supply ramp couples onto NG (Design notes 24)
 * ---- R = xhigh_po + high_po, 1 : 4.8 for a first-order TC near zero; substrates at VSS
 XRX RK RM VSS res_xhigh_po_tc w=0.35 l=15.5  $ about 106 kOhm at 2000 ohm/sq, TC restored (netlist/kit_fixes.spice; design review R14)
 XRH RM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=523  $ about 485 kOhm at 325 ohm/sq, serpentine: 4.6 x XRX zeroes the 0 to 70 C slope at tt

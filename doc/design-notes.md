@@ -73,6 +73,11 @@ with it the mirror, carries that much less: an estimated 0.07 nA at slow_hot (VB
 0.1 % of the core current (design review R13). It is simulation only: no such device is drawn, and a
 layout of this block must leave it out of LVS.
 
+XCN, a 1 pF MIM from NG to VSS, balances the NG well's junction to VDD (0.69 pF): NG has little
+other capacitance to VSS, since the DT tie shorts its gate-to-body part, so without XCN a fast
+supply ramp carried NG up to a running core's level and the start-up's detector released the kick
+too early at hot crossings (note 24).
+
 ### Start-up
 
 netlist/startup.spice is a current comparator on node X driving an injector:
@@ -509,10 +514,35 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
     still meets the row (signoff run). The row stays open (Start-up settling below): the kick and
     the core's relaxation are set by the node capacitances, which the redesign must take as they
     are.
+23. **The array's vertical NPNs, from the drawn source areas** (design review R13; an estimate,
+    not a failure). The kit's npn_05v5 (W1L1, 70 C, collector at 0.8 V) carries 4.5 pA/um2 of
+    emitter at VBE 0.25 V, 17 pA at 0.30 V, 82 pA at 0.35 V and 0.41 nA at 0.40 V. In a
+    schematic slow_hot run REF is 0.21 V (low range) and 0.28 V (high), CB 0.37 V and 0.48 V, an
+    output bottom's drain 0.10 V and 0.12 V. A cascode's source (0.58 um2 drawn) is an emitter at
+    VBE 0.27 V and 0.36 V: 4 pA and 58 pA, which flow from VDD into its bottom's drain and leave
+    the output that much short: 0.02 % of a low-range unit's 17.5 nA, 0.03 % of a high-range
+    unit's 172 nA. A bottom's sources (1.74 um2 a unit) sit at VSS with VBE = REF: 3 to 12 pA a
+    unit straight from VDD to VSS, through no output. The follower's source (REF) under IREF is
+    at VBE 0.19 V: about 50 pA into REF, which the follower drives anyway. All are below 1 % of
+    any budget, so none is added to the netlists.
+
+24. **A fast supply ramp woke the start-up's detector through NG's well** (crossings sf and ss
+    with res low at 70 C, 0.7 V, after note 22 gave NG its true 0.69 pF of well junction to VDD).
+    NG, the DT pair's gate and p-well, has little capacitance to VSS (its gate-to-body part is
+    shorted by the DT tie), so a 10 us ramp coupled it up with the supply: at the ramp's end NG
+    read 0.21 V, a running core's own level at sf, 70 C. The start-up's XSN (on NG) then
+    discharged X 20 us into a core that carried 11 nA, the kick ended, and the core crept up on its
+    own for 100 us: the function bench's first low phase and the compliance bench's first plateau
+    did not settle, and the startup bench found no settled final value (no figure at sf_70c;
+    settle_pct 92 to 94 % at ss with res low, 70 C; make crossings, extracted array). Fix: a 1 pF
+    MIM from NG to VSS in ptat_core (XCN) splits the ramp's coupling; the crossings settle again
+    (startup after a 10 us ramp 9.6 % at sf, 70 C, the open row's level) and slow_hot's 10 us
+    settle is back to 15.5 % from 61.8 %. Kept as the corner sf_hot, with sf_cold (note 19), in
+    the sign-off configuration (row function_sf).
 
 ## Planted faults
 
-23. **A start-up that never kicks is not a dead circuit.** With the start-up's hold capacitor on
+25. **A start-up that never kicks is not a dead circuit.** With the start-up's hold capacitor on
     VSS instead of VDD (or the injector's source on VDD), X never rises and the injector never
     acts, yet the core still starts by leakage: with 1 ms ramps at tt, slow_hot and fast_hot, and
     within the run at fast_hot after a 10 us ramp (startup_dead 0 there). Such a fault would not
