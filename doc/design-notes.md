@@ -574,3 +574,18 @@ A stronger XSN ends the kick too early at slow_hot. What is left to try: a kick 
 current (so that XSP stays in weak inversion), or a start-up that releases on the core's VR
 rather than on a current ratio; the line budget sets how small the mirror may be (the
 half-width mirror gives 5.9 % line at slow_cold against 4.0 %).
+
+
+Where the row stands now, on the extracted array (signoff run; settle_pct after a 10 us ramp,
+low / high range; every 1 ms ramp meets the row, 0.26 % worst):
+
+| corner | tt | slow_cold | slow_hot | fast_hot | sf_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| 10 us ramp | 8.6 / 8.6 % | 18.4 / 20.0 % | 15.3 / 15.5 % | 4.1 / 4.2 % | 19.1 / 19.1 % | 9.6 / 9.8 % |
+
+The crossings read 4.9 to 19.1 % (make crossings, doc/runs/crossings.txt). Two changes since the
+attempts above moved the row: the NG well at its true size (note 22), which slowed the start and
+released the kick early at hot crossings until XCN split the ramp's coupling (note 24); and the
+extracted array, whose REF loop runs at 23 to 46 kHz (doc/runs/stability.txt), about a 5 us time
+constant at typical against the 2.5 us that the chain's budget gives it at slow_cold (design review
+R17).
