@@ -74,9 +74,9 @@ recorded in doc/runs/. Each result names its run and netlist.
      - start-up by a PMOS-copy comparator and a held kick (netlist/startup.spice); REF charged by
        its driver
      - startup_settle and startup_dead at all four corners, both ramps, both ranges (signoff run)
-     - extracted array: startup_dead 0 in all 16 runs, met; startup_settle met by every 1 ms ramp
-       (0.24 % worst), missed by every 10 us ramp (8.3 to 61.8 %): open, in signoff/pending
-       (Design notes, Start-up settling)
+     - extracted array, six corners: startup_dead 0 in all 24 runs, met; startup_settle met by
+       every 1 ms ramp (0.26 % worst), missed by every 10 us ramp (4.1 to 20.0 %): open, in
+       signoff/pending (Design notes, Start-up settling)
    * - R7
      - the accuracy budget hid its binding cell and disagreed with the line budget
      - medium
@@ -92,7 +92,7 @@ recorded in doc/runs/. Each result names its run and netlist.
      - tests/test_measure_*.py (all-zero, wrong-range, NaN, truncated and missing raw files);
        the planted fault tests/faults/startup_injector_on_ng.patch (signoff run, faults)
      - the tests pass (``make test``); the fault leaves every output dead after a 10 us ramp at
-       all four corners and is caught by startup_dead
+       every corner and is caught by startup_dead
    * - R9
      - rout as a DC slope is below ngspice's default resolution
      - medium
@@ -110,8 +110,9 @@ recorded in doc/runs/. Each result names its run and netlist.
      - ``make crossings`` (doc/runs/crossings.txt): function, startup (10 us), compliance and
        stability at ff, ss with res low, ff with res high, sf and fs, cold and hot, at 0.7 V
      - extracted array: every function, compliance, stability and startup_dead figure met at
-       every crossing; startup_settle missed at each (open, as at the corners); the first run
-       found R15's case at sf, 0 C
+       every crossing; startup_settle missed at each (open, as at the corners); the runs found
+       R15's case at sf, 0 C and a start-up released early at sf, 70 C (Design notes 24), both
+       mended and kept as the corners sf_cold and sf_hot with the own row function_sf
    * - R11
      - no CI-time budget for about 115 whole-generator runs
      - low
@@ -124,7 +125,7 @@ recorded in doc/runs/. Each result names its run and netlist.
      - the README says to tie unused outputs to VDD (the datasheet, not built yet, will say it
        too)
      - benches/open_output.sp in ``make crossings`` at slow_hot, fast_hot and tt at 70 C
-     - extracted array: with OUT4 at 0 V the other outputs move at most 0.30 % (slow_hot, high
+     - extracted array: with OUT4 at 0 V the other outputs move at most 0.20 % (slow_hot, low
        range), held to the compliance rows' 3 %
    * - R13
      - the vertical NPN under each DT source (n+ / p-well / deep n-well) draws current from VDD
@@ -165,7 +166,8 @@ recorded in doc/runs/. Each result names its run and netlist.
      - the function bench's range_up_settle_us and range_dn_settle_us at every corner (signoff
        run) and crossing (``make crossings``)
      - before: 38.8 us at slow_cold and 81.8 us at sf, 0 C (a phase unsettled); now at most
-       16.3 us at the corners and 16.0 us at the crossings, extracted array
+       16.4 us at the corners and 15.9 us at the crossings, extracted array; the case is kept as
+       the corner sf_cold with the own row function_sf (18.0 %, met)
    * - R16
      - a planted fault in a drawn block's schematic changes nothing simulated
      - medium
