@@ -77,12 +77,17 @@ class Failed(Exception):
 
 
 def git_head():
+    """The commit of the sources, with "-dirty" where a file other than a record in doc/runs/
+    differs from it (a record being rewritten is not a change of the sources)."""
     try:
-        out = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"],
-                             capture_output=True, text=True, check=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":!doc/runs"], capture_output=True, text=True,
+                               check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        return "unknown (git describe failed)"
-    return out
+        return "unknown (git failed)"
+    return head + ("-dirty" if dirty else "")
 
 
 def folder_of(point):
