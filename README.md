@@ -156,13 +156,25 @@ no Icarus reset test and no OpenROAD flow.
 
 ## Run times
 
-Wall time of one run of each bench at tt (this machine, one thread a run, extracted array), and
-the number of runs that one `signoff run signoff/biasgen.toml` makes of it (design review R11).
-RUNTIME_SENTENCE
+Wall time of `signoff sim` of one run of each bench at tt (this machine, one thread, extracted
+array), and the number of runs that one `signoff run signoff/biasgen.toml` makes of it (design
+review R11). `signoff run signoff/mirror_array.toml` adds DRC, LVS, extraction, four runs of the
+array bench and its layout fault.
+The whole `signoff run signoff/biasgen.toml` took 3 min 26 s on 8 cores, and `signoff run
+signoff/mirror_array.toml` 15 s (working-tree runs of these sources).
 
 | bench | one run (s) | runs in signoff run |
 |---|---|---|
-RUNTIME_TABLE
+| function | 10.6 | 7 |
+| accuracy (both ranges) | 7.3 | 27 |
+| compliance (with its post script) | 4.9 | 16 |
+| rout (with its post script) | 7.5 | 16 |
+| mismatch | 6.1 | 40 |
+| line | 15.2 | 6 |
+| startup (1 ms ramp) | 17.6 | 24 |
+| stability (transient, op, two .ac, script) | 5.4 | 12 |
+| iq | 5.6 | 1 |
+| total | | 149, and 24 more for the planted start-up fault |
 
 ## Files
 
