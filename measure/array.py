@@ -1,11 +1,11 @@
 """Figures of the array bench (benches/array.sp): each range's compliance figures, as the
 compliance bench's, and compliance_pct, the worse of the two."""
 
-from .bench import Figures, Run, raw_path
-from . import MeasureError
-from .compliance import measure
-
 import sys
+
+from . import MeasureError
+from .bench import Figures, Run, raw_path
+from .compliance import measure
 
 
 class _Worst(Figures):

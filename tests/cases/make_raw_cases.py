@@ -9,7 +9,8 @@ bench_raw() runs benches/compliance.sp or benches/rout.sp around linear_biasgen.
 with known compliance error and rout) at vdd = 0.8 V; tests/test_measure_benches.py calls it
 into a temporary folder on every run, so that its raw files always come from the decks as they
 are (none is committed): as they stand, with one output left in the low range in the high range
-(wrong = 1), and with outputs that have not settled (cen = 100p).
+(wrong = 1), with the two ranges' slopes swapped (flip = 1), and with outputs that have not
+settled (cen = 100p).
 """
 
 import os
@@ -37,7 +38,7 @@ def ngspice(deck_text, workdir):
         raise SystemExit("ngspice failed on %s" % path)
 
 
-def bench_deck(bench, wrong=0, cen="1p", vdd=0.8):
+def bench_deck(bench, wrong=0, cen="1p", vdd=0.8, flip=0):
     """The bench deck with the behavioural top in place of netlist/biasgen.spice."""
     with open(os.path.join(ROOT, "benches", bench + ".sp")) as f:
         lines = f.read().splitlines()
@@ -46,7 +47,7 @@ def bench_deck(bench, wrong=0, cen="1p", vdd=0.8):
         raise SystemExit("benches/%s.sp does not include netlist/biasgen.spice once" % bench)
     head = [TITLE + lines[0], ".param vdd=%g" % vdd,
             ".include %s" % os.path.join(HERE, "linear_biasgen.spice"),
-            ".param wrong=%d cen=%s" % (wrong, cen)]
+            ".param wrong=%d cen=%s flip=%d" % (wrong, cen, flip)]
     return "\n".join(head + body) + "\n"
 
 
