@@ -3,7 +3,6 @@ bench's raw file has the same stimuli and outputs): the worse range in either or
 wrong-range output, an unsettled start, missing and truncated files."""
 
 import os
-import re
 import sys
 
 import pytest
@@ -13,19 +12,11 @@ sys.path.insert(0, ROOT)
 from measure import array  # noqa: E402
 
 from test_measure_benches import ERR_HI, ERR_LO, make_raw_cases  # noqa: E402
+from test_measure_benches import run as run_post  # noqa: E402
 
 
 def run(path, capsys):
-    with pytest.raises(SystemExit) as ex:
-        array.main(["post", str(path)])
-    out = capsys.readouterr().out
-    figs = {}
-    for line in out.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        if m:
-            assert m.group(1) not in figs, "figure printed twice: " + m.group(1)
-            figs[m.group(1)] = float(m.group(2))
-    return ex.value.code, figs, out
+    return run_post(array, path, capsys)
 
 
 def test_worst_is_the_high_range(tmp_path, capsys):

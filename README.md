@@ -161,7 +161,7 @@ array), and the number of runs that one `signoff run signoff/biasgen.toml` makes
 review R11). `signoff run signoff/mirror_array.toml` adds DRC, LVS, extraction, four runs of the
 array bench and its layout fault.
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
-the tests) took 2 min 59 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
+the tests) took 3 min 20 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
 took 3 min 26 s, and `signoff run signoff/mirror_array.toml` 15 s.
 
 | bench | one run (s) | runs in signoff run |
