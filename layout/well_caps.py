@@ -39,8 +39,10 @@ def value(text):
     m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
     if not m:
         raise SystemExit("well_caps: cannot read the value %r" % text)
-    unit = m[2][:1].lower()
-    return float(m[1]) * UNITS.get(unit, 1.0)
+    unit = m[2].lower()
+    if unit.startswith("meg"):
+        return float(m[1]) * 1e6
+    return float(m[1]) * UNITS.get(unit[:1], 1.0)
 
 
 def extracted(path):

@@ -82,12 +82,14 @@ class Figures:
 
     def __init__(self):
         self.failed = []
+        self.values = {}    # name -> value of every figure printed
 
     def put(self, name, value):
         value = float(value)
         if not np.isfinite(value):
             self.fail(name, MeasureError("value is %r" % value))
             return
+        self.values[name] = value
         print("%s = %.6g" % (name, value), flush=True)
 
     def fail(self, name, err):
@@ -107,11 +109,11 @@ class Figures:
         sys.exit(0)
 
 
-def post_main(raw_name, measure, range_figures, argv=None):
+def post_main(raw_name, measure, range_figures, argv=None, finish=None):
     """The body of a post script: read the run's raw file (raw_name in $SIGNOFF_DIR, or the file
     named on the command line), call measure(run, rng, fig) for the low and then the high range,
-    and exit 1 if any figure could not be measured. range_figures(rng) names the figures that a
-    failure of that range leaves unmeasured."""
+    then finish(fig) if given, and exit 1 if any figure could not be measured. range_figures(rng)
+    names the figures that a failure of that range leaves unmeasured."""
     argv = sys.argv if argv is None else argv
     fig = Figures()
     try:
@@ -124,4 +126,6 @@ def post_main(raw_name, measure, range_figures, argv=None):
             measure(run, rng, fig)
         except MeasureError as e:
             fig.fail(range_figures(rng), e)
+    if finish is not None:
+        finish(fig)
     fig.exit()
