@@ -1,0 +1,37 @@
+"""Fitted parameters of one corner, as the model bench prints them and make model-params keeps
+them in model/params/CORNER.json (generated; never typed in).
+
+A file holds {"generated_by": str, "corner": {...}, "params": {name: number}, "spread": {...}}.
+"""
+
+import json
+import os
+
+from .equations import ModelError, check_params
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+PARAM_DIR = os.path.join(HERE, "params")
+
+
+def corners(param_dir=PARAM_DIR):
+    """The corners that have a parameter file, sorted by name."""
+    if not os.path.isdir(param_dir):
+        raise ModelError("no parameter folder %s (make model-params)" % param_dir)
+    return sorted(f[:-5] for f in os.listdir(param_dir) if f.endswith(".json"))
+
+
+def load(corner, param_dir=PARAM_DIR):
+    """The parameter record of a corner; ModelError if it is missing, garbled or incomplete."""
+    path = os.path.join(param_dir, corner + ".json")
+    if not os.path.isfile(path):
+        raise ModelError("no parameters for corner %r: %s is missing (make model-params)"
+                         % (corner, path))
+    try:
+        with open(path) as f:
+            rec = json.load(f)
+    except (OSError, ValueError) as e:
+        raise ModelError("%s is not a readable parameter file: %s" % (path, e))
+    if not isinstance(rec, dict) or not isinstance(rec.get("params"), dict):
+        raise ModelError("%s has no 'params' table" % path)
+    check_params(rec["params"])
+    return rec
