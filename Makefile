@@ -19,6 +19,10 @@
 #                     and what netlist/well_parasitics.spice adds (R18): doc/runs/well_caps.txt
 #   make stability-runs  the REF loop's UGF and phase margin on the extracted array (R17), every
 #                     corner and range: doc/runs/stability.txt
+#   make model-spread the model's mismatch spread: bench accuracy at tt, 0.8 V, 27 C, 100
+#                     fixed-seed samples, both ranges, recorded in doc/runs/mismatch_ranges.txt
+#   make model-params each corner's fitted parameters from the last sign-off's model bench, kept
+#                     in model/params/CORNER.json (generated) for python3 -m model and the datasheet
 #   make layout       the mirror array's GDS, build/gds/mirror_array.gds (layout/mirror_array.py, gdstk)
 #   make layout-png   its picture for the datasheet, doc/plots/mirror_array_layout.png
 # Longer sweeps that CI does not run are make targets too; their results are recorded in
@@ -31,7 +35,8 @@ CONFIG  := signoff/biasgen.toml
 CORNERS := tt slow_cold slow_hot fast_hot
 
 .PHONY: all gmid test sim-tt signoff pending review review-core review-lines res-tc \
-        crossings crossing-runs mismatch-200 layout layout-png well-caps stability-runs
+        crossings crossing-runs mismatch-200 layout layout-png well-caps stability-runs \
+        model-spread model-params
 
 all: gmid layout
 
@@ -49,6 +54,19 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# the model's spread (model/spread.py): every device mismatched, both ranges, one point
+model-spread:
+	@rm -rf build/mismatch_ranges; mkdir -p build doc/runs
+	@t0=$$(date +%s); s=0; \
+	$(SIGNOFF) sim $(CONFIG) accuracy --corner tt --at vdd=0.8 --at temp=27 --samples 100 -j 2 \
+	  --out build/mismatch_ranges > build/mismatch_ranges.out 2>&1 || s=$$?; \
+	echo "make: command $(SIGNOFF) sim $(CONFIG) accuracy --corner tt --at vdd=0.8 --at temp=27 --samples 100 -j 2" >> build/mismatch_ranges.out; \
+	echo "make: exit $$s seconds $$(( $$(date +%s) - t0 ))" >> build/mismatch_ranges.out
+	@s=0; $(PYTHON) benches/summarise_runs.py spread --config $(CONFIG) --runs build/mismatch_ranges \
+	  --out build/mismatch_ranges.out --samples 100 --corner tt --point temp=27.0_vdd=0.8 \
+	  > doc/runs/mismatch_ranges.txt.new || s=$$?; \
+	  mv doc/runs/mismatch_ranges.txt.new doc/runs/mismatch_ranges.txt; head -12 doc/runs/mismatch_ranges.txt; exit $$s
 
 # always rewritten (about a second): a planted layout fault patches the script, and the GDS must follow
 layout:
