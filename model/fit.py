@@ -117,13 +117,19 @@ def line_slope(i_low, i_mid, i_high, v_low=0.7, v_high=0.9):
 
 
 def _knee_shape(v, x):
-    """g(V)/g(0.5 V) with x = (u, V_sat, ln V_knee), u = 1 / (I r_out)."""
+    """g(V)/g(0.5 V) with x = (u, V_sat, ln V_knee), u = 1 / (I r_out); FitError where a step
+    has carried it out of range."""
     u, vs, lk = x
-    vk = math.exp(lk)
-    lin = 1 + (v - 0.5) * u
-    sat = 1 - np.exp(-(v - vs) / vk)
-    g0 = 1 - math.exp(-(0.5 - vs) / vk)
-    return lin * sat / g0
+    with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+        vk = np.exp(lk)
+        lin = 1 + (v - 0.5) * u
+        sat = 1 - np.exp(-(v - vs) / vk)
+        g0 = 1 - np.exp(-(0.5 - vs) / vk)
+        y = lin * sat / g0
+    if not np.all(np.isfinite(y)) or g0 <= 0:
+        raise FitError("compliance sweep: the fit diverged (V_sat %.3g V, V_knee %.3g V)"
+                       % (vs, vk))
+    return y
 
 
 def fit_knee(v_out, i_out, vdd, rng, max_iter=GN_ITER):
