@@ -111,6 +111,11 @@ Crossings (`make crossings`, doc/runs/crossings.txt, extracted array): function,
 stability and startup_dead meet their rows at all eleven crossings (ff, ss with low resistors, ff
 with high resistors, sf and fs, at 0 and 70 C, 0.7 V, and tt at 70 C); startup_settle misses at
 each, as at the corners; with one output held at 0 V the others move at most 0.20 %.
+Output current noise at typical (`make noise`, doc/runs/noise.txt; an estimate from ngspice's
+`.noise` at the operating point, schematic core, start-up and range selector with the extracted
+array), each output: low range 0.75 pA/rtHz at 1 kHz, 1.60 at 10 Hz, 179 pA rms from 1 Hz to
+100 kHz; high range 6.9 pA/rtHz at 1 kHz, 27.9 at 10 Hz, 1.48 nA rms over the same band (Design
+notes, Output noise).
 Mismatch, 200 fixed-seed samples at typical (`make mismatch-200`, doc/runs/mismatch_200.txt,
 extracted array): sigma 1.17 %, worst pair -2.91 % (sample 83), against the row's 2 %.
 
@@ -146,7 +151,8 @@ fault). CI runs both whole, then the tests, then prints `signoff/pending` (`.ci/
 Records that CI does not make, each written to doc/runs/ with its failures:
 `make review` (design review R1 to R5, R14, on the schematic netlists), `make crossings` (each
 block's shortest bench at eleven crossings, R10, R12, R15), `make mismatch-200`, `make well-caps`
-(R18), `make stability-runs` (R17); `make layout-png` redraws the layout picture.
+(R18), `make stability-runs` (R17), `make noise` (output current noise at tt, both ranges, an
+estimate from `.noise`); `make layout-png` redraws the layout picture.
 
 Usage: drive RANGE to a rail (a floating or mid-level RANGE is undefined); tie an unused output to
 VDD (left open it floats to 0 V and forward-biases its cascodes' drains into the cascode bias

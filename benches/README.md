@@ -18,4 +18,5 @@ what each bench prints are in the design notes (How the circuit works, Bench har
 | core.sp | `make review-core` (design review R1, R5) | the deck |
 | line_current.sp | `make review-lines` (design review R2 to R4) | the deck |
 | res_tc.sp | `make res-tc` (design review R14) | the deck |
+| noise.py | `make noise` (no row: output current noise at tt) | the script, with model/noise.py |
 | gmid/ | `make gmid`: gm/ID tables, gmid/*.csv | make_tables.py |

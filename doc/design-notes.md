@@ -384,6 +384,53 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
   noise_dev_pct, the worst of them, for a row's max.
 - **gmid** (`make gmid`): benches/gmid/make_tables.py writes a sweep deck per corner, runs it and
   writes the gm/ID tables of benches/gmid/ and their summary, doc/gmid.md.
+- **noise** (no row; `make noise` at tt, recorded in doc/runs/noise.txt): a script,
+  benches/noise.py, on model/noise.py. Per range it settles the generator from a 10 us ramp to
+  150 us, takes the operating point with every node .nodeset to its settled voltage (its four
+  output currents within 1 % of the transient's, or the run fails: op_vs_tran_lo_pct,
+  op_vs_tran_hi_pct), then runs `.noise` of each output's sink current, read from its compliance
+  source by a noiseless 1 V/A current-controlled source, from 0.1 Hz to 1 MHz (20 points a
+  decade), with the harness resistors noiseless. Per range: in_<r>_10hz_pa, in_<r>_1khz_pa,
+  in_<r>_100khz_pa (pA/rtHz, the worst of the four outputs), in_<r>_rms_pa (pA rms over 1 Hz to
+  100 kHz, band_f1_hz and band_f2_hz), in_<r>_hand_pa (the hand estimate of the white part) and
+  iout_<r>_na. A density at 1 kHz more than ten times from the hand estimate, a log that names
+  KLU or lacks Sparse 1.3, or any failed run or measurement exits non-zero (Output noise, below).
+
+### Output noise
+
+The output current noise is an estimate from ngspice's `.noise`, small-signal at the operating
+point, since ngspice makes no noise in a transient; `make noise` runs the noise bench at tt
+(0.8 V, 27 C) on the schematic core, start-up and range selector with the extracted mirror array
+(doc/runs/noise.txt). The band of the rms figure is 1 Hz to 100 kHz. The operating points agree
+with the settled transients to 5.4e-5 % (low range) and 0.0029 % (high), and the four outputs'
+spectra agree within 0.05 % over the band. Each output:
+
+| range | 10 Hz | 1 kHz | 100 kHz | rms, 1 Hz to 100 kHz | hand estimate (white) |
+|---|---|---|---|---|---|
+| low, 186.2 nA | 1.60 pA/rtHz | 0.748 pA/rtHz | 0.454 pA/rtHz | 179 pA (0.096 % of the output) | 0.64 pA/rtHz |
+| high, 1855.8 nA | 27.9 pA/rtHz | 6.94 pA/rtHz | 3.12 pA/rtHz | 1.48 nA (0.080 %) | 5.9 pA/rtHz |
+
+The spectrum is flicker noise below some 40 Hz (low range) and 150 Hz (high), flat to a few kHz
+and falls above 10 kHz, where the core and the REF loop run out of bandwidth; most of the rms
+comes from above 1 kHz (low range: 26 pA rms from 1 Hz to 1 kHz, 177 pA from 1 to 100 kHz).
+The hand estimate (model/noise.py) takes every channel in weak inversion as shot-like, 2 q I:
+in the beta multiplier each device's noise moves the core current by 1 / ln K of itself and R's
+4kT/R moves it fully, IREF doubles the core's noise, the reference leg is copied M = 1 or 10
+times, so S_out = 2 q I_out (5.77 M + 1); the simulated density at 1 kHz is 1.17 to 1.18 times
+it in both ranges. The high range is the noisier by the mirror's 1 : 10, which multiplies the
+reference leg's and the core's noise with the current.
+
+R's thermal noise is in the estimate: res_xhigh_po_tc makes the 4kT/R that the kit's behavioural
+body lacks, and res_high_po its own, both within 0.0006 % of 4kT/R at every corner (Resistor
+fix; make res-tc). Direct ngspice runs of the bench's tt decks with R made silent (res_xhigh_po_tc
+without its noise copy, res_high_po replaced by a noiseless plain resistor of its 521 kOhm at the
+operating point) lowered the 1 kHz density to 0.669 pA/rtHz (low) and 6.08 pA/rtHz (high): R
+makes 20 % and 23 % of the output's noise power there, against 27 % and 31 % by the hand
+estimate at the core's n_eff = 1.10 (V(RK) = 59.1 mV over UT ln 8). The same runs with a noisy
+plain resistor in place of res_high_po gave the bench's spectrum within 0.006 %, and with the
+harness resistors noisy the low range's rms moved by 4e-6 of itself. What the estimate leaves
+out: the core, start-up and range selector are schematics with estimated wire loads, and the
+extraction is capacitance only, so no wiring resistance adds noise.
 
 ## Simulator and kit
 
@@ -549,6 +596,19 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
     fail startup_dead at every corner. The planted fault is instead a wiring slip that holds the
     core off: the injector's drain on NG instead of PG (tests/faults/startup_injector_on_ng.patch),
     which leaves every output dead after a 10 us ramp at all four corners.
+
+## Output noise
+
+26. **`.noise` aborted twice in bring-up runs.** A test deck whose input source had no AC value
+    stopped with "Noise input source v1 has no AC value", "doAnalyses: ac input not found" and
+    "noise simulation(s) aborted", and every `write` after it failed. The noise bench's deck, run
+    with `.options klu` in place of `.options sparse`, stopped with "Noise simulation is not (yet)
+    supported with 'option KLU'" and ngspice exited 1; without any option ngspice 45 uses Sparse 1.3
+    (KLU is optional, selected by `option klu`: ngspice release notes, Ngspice-42). Fix: the
+    supply source, which is the analysis's input source, carries AC 1 (it moves no output noise);
+    every noise deck sets `.options sparse` after its last include (a header with `.options klu`
+    then still runs on Sparse 1.3), and model/noise.py fails a run whose log names KLU, lacks
+    "Using SPARSE 1.3 as Direct Linear Solver", or reports an error or an aborted analysis.
 
 ## Start-up settling: attempts so far (row startup_settle, open)
 
