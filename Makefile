@@ -110,6 +110,7 @@ fault-model:
 	  echo "model rows in the faulty copy (the model follows the circuit it is fitted to):"; \
 	  grep -E '^(err_|yield_)' $$fault || { echo "# FAILED: no row figure"; s=1; }; \
 	  echo "the planted fault's row, iout_lo, is caught by the sign-off's faults check"; \
+	  [ $$s -eq 0 ] || echo "# FAILED: a run exited non-zero (build/fault_model.clean.out, build/fault_model.fault.out)"; \
 	} > doc/runs/fault_model.txt; cat doc/runs/fault_model.txt; exit $$s
 
 # always rewritten (about a second): a planted layout fault patches the script, and the GDS must follow

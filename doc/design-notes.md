@@ -432,6 +432,60 @@ harness resistors noisy the low range's rms moved by 4e-6 of itself. What the es
 out: the core, start-up and range selector are schematics with estimated wire loads, and the
 extraction is capacitance only, so no wiring resistance adds noise.
 
+### Model
+
+model/ is a Python model of each output current against supply, temperature, output voltage,
+corner and range, written as its equations (model/equations.py):
+
+    I_core(T) = n_eff(T) (k T / q) ln K / R(T) (1 - e_j(T)),   K = 8
+    R(T)      = R_x (1 + a_x dT + b_x dT^2) + R_h (1 + a_h dT + b_h dT^2),   dT = T - 27 C
+    n_eff(T)  = n_0 (1 + n_1 dT),   e_j(T) = e_j27 exp(dT / T_j)
+    I_out     = m_p I_core(T) M_r(T) (1 + s_r (VDD - 0.8 V)) g_r(V_out) / g_r(0.5 V),   m_p = 2
+    M_r(T)    = M_r0 (1 + c_r1 dT + c_r2 dT^2)
+    g_r(V)    = (1 + (V - 0.5 V) / (I_r r_out_r)) (1 - exp(-(V - V_sat_r) / V_knee_r))
+
+e_j is the share of the core's current that the DT pair's body junctions take: the 1x diode's body
+current J_1 costs the pair's gate-source difference J_1 / ln K of the current, and the K side's
+source junctions J_2 feed R beside the channels, so e_j = (J_1 / ln K + J_2) / I_P, read from the
+kit's junction currents of XM1 and XM2_* (BSIM4's ibs). K and m_p are the design's unit counts;
+every other parameter comes from a block run at the corner, made by the model bench
+(benches/model.py, model/blocks.py) in its own run folder:
+- core: ptat_core with its start-up and range_sel, loaded by the mirror array (its next stage)
+  with every output at 0.5 V, from a 10 us ramp, low then high range, at 0, 14, 27, 42, 56 and
+  70 C and 0.8 V; IREF and IBIAS through 0 V probes between core and array. The two resistor
+  sections of ptat_core sit beside it alone, fed 100 nA (the res run: R_x, a_x, b_x, R_h, a_h,
+  b_h by least squares). From the same runs: e_j from the junction currents (e_j27, T_j, a
+  log-linear fit weighted to the hot end), n_0 and n_1 (a fit: n_eff = I_P R / (UT ln K (1 -
+  e_j)) with I_P = IREF / m_p), and M_r0, c_r1, c_r2 (output over IREF, quadratic in T).
+- line: the core run at the corner's temperature at 0.7 and 0.9 V; s_r is the outputs' step over
+  0.2 V and the 0.8 V current.
+- knee: the mirror array and range_sel alone, IREF and IBIAS fed from current sources through 10
+  and 1 GOhm at the core run's currents of the corner, every output swept from VDD to 0 in 10 mV
+  (.dc: the array alone has one operating point); r_out, V_sat and V_knee by Gauss-Newton over
+  the points that carry at least 30 % of the 0.5 V current, up to VDD - 0.1 V.
+A fit whose residual exceeds its bound, or which does not converge, fails the bench; so does any
+run, read or missing figure. The bench then runs the whole generator, as the benches run it, at
+three points the fit did not use: 0.75 V with outputs at 0.3 V at the corner's temperature and at
+the far end of 0 to 70 C, and 35 C at the corner's supply with outputs at 0.7 V, and prints
+err_lo_pct and err_hi_pct, the worst |model / transistors - 1| over the four outputs and the
+points (rows model_lo, model_hi), with every current it compared. It writes its parameters to
+params.json in its run folder; `make model-params` keeps those of the last sign-off in
+model/params/ (generated files), which `python3 -m model current` and the datasheet read.
+
+The model carries the mismatch spread of `make model-spread` (bench accuracy at tt, 0.8 V, 27 C,
+100 fixed-seed samples, every device mismatched, both ranges; doc/runs/mismatch_ranges.txt):
+sigma_abs, the spread of a sample's mean output, and sigma_oo, each output's spread about its
+sample's mean. A chip meets the 35 % window when its four outputs stay inside it over 0.7 to
+0.9 V and 0 to 70 C; the bench prints that yield at each corner (yield_lo_pct, yield_hi_pct; a
+model figure, no row). The output noise is the `.noise` estimate above, not a fitted term.
+
+Figures (signoff run, extracted array; the model bench at each of the six corners; Model, in the
+README, for the table): model_lo worst 0.46 % (sf_hot), model_hi worst 0.74 % (sf_hot), against
+3 %. The largest errors are in the high range at the 35 C, 0.7 V out point, where the model's
+line and knee terms, taken at the corner's temperature, meet a temperature off the core runs'
+grid. n_eff comes out at 1.10 at tt (n_0, with n_1 = -2.8e-4 /K): the DT pair's slope factor
+with the IREF mirror's systematic error in it. e_j is 0.16 % at 27 C and 2.4 % at 70 C at tt.
+
 ## Simulator and kit
 
 1. **The kit's well diodes stall the power-up transient.** With `diode_pw2dn` on the NG well the
