@@ -21,6 +21,11 @@
 #                     corner and range: doc/runs/stability.txt
 #   make layout       the mirror array's GDS, build/gds/mirror_array.gds (layout/mirror_array.py, gdstk)
 #   make layout-png   its picture for the datasheet, doc/plots/mirror_array_layout.png
+#   make startup-curve  the whole generator at tt from a 10 us and a 1 ms supply ramp (bench
+#                     startup_curve): doc/runs/startup_curve.txt and doc/plots/startup_tt.png
+#   make datasheet    doc/datasheet.md and its curves (doc/make_datasheet.py) from the last sign-off
+#                     runs (build/signoff/biasgen, build/signoff/mirror_array), the model's
+#                     parameters (model/params) and the records in doc/runs/; fails if any is missing
 # Longer sweeps that CI does not run are make targets too; their results are recorded in
 # doc/runs/, failures included.
 
@@ -31,7 +36,8 @@ CONFIG  := signoff/biasgen.toml
 CORNERS := tt slow_cold slow_hot fast_hot
 
 .PHONY: all gmid test sim-tt signoff pending review review-core review-lines res-tc \
-        crossings crossing-runs mismatch-200 layout layout-png well-caps stability-runs
+        crossings crossing-runs mismatch-200 layout layout-png well-caps stability-runs \
+        startup-curve datasheet
 
 all: gmid layout
 
@@ -194,3 +200,24 @@ mismatch-200:
 	@s=0; $(PYTHON) benches/summarise_runs.py mismatch --config $(CONFIG) --runs build/mismatch_200 \
 	  --out build/mismatch_200.out --samples 200 --corner tt > doc/runs/mismatch_200.txt.new || s=$$?; \
 	  mv doc/runs/mismatch_200.txt.new doc/runs/mismatch_200.txt; cat doc/runs/mismatch_200.txt; exit $$s
+
+# ---------------------------------------------------------------- start-up curve, datasheet
+# The datasheet's start-up curve: one signoff sim of the bench startup_curve at tt (the whole
+# generator, mirror array extracted, from a 10 us and then a 1 ms supply ramp, low range); its raw
+# files stay in build/ (never committed). benches/startup_curve.py writes the record, failures too,
+# and draws the PNG only from a complete run.
+STARTUP_RUN := build/signoff/$(basename $(notdir $(CONFIG))).sim.startup_curve/spec/startup_curve/tt
+
+startup-curve: layout
+	@mkdir -p build doc/runs doc/plots
+	@t0=$$(date +%s); s=0; \
+	$(SIGNOFF) sim $(CONFIG) startup_curve --corner tt > build/startup_curve.out 2>&1 || s=$$?; \
+	echo "make: command $(SIGNOFF) sim $(CONFIG) startup_curve --corner tt" >> build/startup_curve.out; \
+	echo "make: exit $$s seconds $$(( $$(date +%s) - t0 ))" >> build/startup_curve.out
+	$(PYTHON) benches/startup_curve.py --runs $(STARTUP_RUN) --out build/startup_curve.out \
+	  --record doc/runs/startup_curve.txt --png doc/plots/startup_tt.png
+
+# doc/datasheet.md from the last signoff run of each configuration, the model and doc/runs/;
+# DATASHEET_ARGS passes options (python3 doc/make_datasheet.py --help)
+datasheet:
+	$(PYTHON) doc/make_datasheet.py $(DATASHEET_ARGS)

@@ -208,6 +208,12 @@ recorded in doc/runs/. Each result names its run and netlist.
    * - R20
      - values.csv cannot name a figure's source
      - medium
-     - the datasheet's generator labels each figure from the layout keys; not built yet
-     - the datasheet's source column (not built yet: listed in signoff/pending)
-     - not covered yet; until then the README names the source of each figure
+     - doc/make_datasheet.py (``make datasheet``) labels each figure from the layout keys:
+       schematic, schematic with the extracted array, extracted, model against the transistors;
+       the start-up curve comes from a named, recorded run (``make startup-curve``,
+       doc/runs/startup_curve.txt)
+     - tests/test_datasheet.py: each label (no block drawn, some, all, command bench, model
+       rows) and the project's own configurations' labels; the datasheet's source column
+     - the tests pass; the datasheet itself is not generated yet: it waits for the model's
+       parameters, its yield and the .noise record (signoff/pending); until then the README
+       names the source of each figure
