@@ -592,19 +592,19 @@ BAND = re.compile(r"^#?\s*band\s*[:=]\s*(.+)$", re.I)
 
 def read_noise(path):
     """The .noise estimate: in_lo_1khz_pa, in_lo_rms_pa, in_hi_1khz_pa, in_hi_rms_pa and its band,
-    as the figures band_from_hz and band_to_hz or a line 'band = ...'."""
+    as the figures band_f1_hz and band_f2_hz (as make noise records them) or a line 'band = ...'."""
     lines = _read(path, "the output current noise estimate from ngspice .noise")
     if not lines or not lines[0].startswith("#") or not lines[0].lstrip("# ").strip():
         raise DatasheetError("%s: its first line is no comment saying what made it" % path)
     figs = _figures(lines, path)
     _need(figs, NOISE_KEYS, path)
-    if "band_from_hz" in figs and "band_to_hz" in figs:
-        band = "%s to %s" % (hz_text(figs["band_from_hz"]), hz_text(figs["band_to_hz"]))
+    if "band_f1_hz" in figs and "band_f2_hz" in figs:
+        band = "%s to %s" % (hz_text(figs["band_f1_hz"]), hz_text(figs["band_f2_hz"]))
     else:
         bands = [m.group(1).strip() for m in map(BAND.match, lines) if m]
         if len(bands) != 1:
-            raise DatasheetError("%s states no band for its rms figures (band_from_hz and "
-                                 "band_to_hz, or one line 'band = ...')" % path)
+            raise DatasheetError("%s states no band for its rms figures (band_f1_hz and "
+                                 "band_f2_hz, or one line 'band = ...')" % path)
         band = bands[0]
     return {"path": path, "first": lines[0].lstrip("# ").strip(), "figs": figs, "band": band}
 

@@ -392,7 +392,7 @@ def test_parameters_of_another_corner_fail(project_inputs, tmp_path, capsys):
      "ramp_1ms_last_within_2pct_us"),
     ("startup_curve.txt", lambda t: t.replace("# exit 0,", "# exit 1,"), "exited 1"),
     ("noise.txt", lambda t: t.replace("in_hi_rms_pa = 170", ""), "in_hi_rms_pa"),
-    ("noise.txt", lambda t: t.replace("band_to_hz = 100000", ""), "states no band"),
+    ("noise.txt", lambda t: t.replace("band_f2_hz = 100000", ""), "states no band"),
 ])
 def test_garbled_records_fail(project_inputs, capsys, name, edit, msg):
     tmp, args = project_inputs
@@ -405,7 +405,7 @@ def test_garbled_records_fail(project_inputs, capsys, name, edit, msg):
 def test_noise_band_as_a_line(project_inputs):
     tmp, args = project_inputs
     p = tmp / "runs" / "noise.txt"
-    p.write_text(p.read_text().replace("band_from_hz = 10\nband_to_hz = 100000\n",
+    p.write_text(p.read_text().replace("band_f1_hz = 10\nband_f2_hz = 100000\n",
                                        "# band = 10 Hz to 100 kHz\n"))
     assert ds.main(args) == 0
     assert "The rms figures are over 10 Hz to 100 kHz." in (tmp / "out" / "datasheet.md").read_text()
