@@ -724,7 +724,7 @@ def model_curves(cfg, recs, plots_dir, param_label):
             ax.set_ylim(0, nom * 1.6 * scale)
         axes[0][1].legend(loc="lower right", ncol=2)
         fig.suptitle("model, parameters fitted by the model bench at each corner in the sign-off "
-                     "run (%s); %s" % (param_label, cond), fontsize=7)
+                     "run (%s);\n%s" % (param_label, cond), fontsize=7)
         fig.tight_layout()
         path = os.path.join(plots_dir, PLOT_NAMES[key])
         out[key] = (path, plot_png.encode_checked(fig, path))
@@ -822,7 +822,8 @@ def read_inputs(args, root=ROOT):
             raise DatasheetError("%s has no row %s" % (d.cfg.path, row))
     d.recs = load_model(d.cfg, args.param_dir)
     d.yields = model_yield(d.recs)
-    d.gens = sorted({r["generated_by"] for r in d.recs.values()})
+    # one text for the corners' files, each naming its own corner
+    d.gens = sorted({r["generated_by"].replace(c, "CORNER") for c, r in d.recs.items()})
     d.mm = read_mismatch(os.path.join(args.runs, "mismatch_200.txt"))
     d.su = read_startup(os.path.join(args.runs, "startup_curve.txt"))
     d.noise = read_noise(os.path.join(args.runs, "noise.txt"))
@@ -1108,11 +1109,29 @@ def section_noise_yield(d, w):
     w(_md_row(["---"] * 6))
     for c in d.cfg.corners:
         sp = d.recs[c["name"]]["spread"]
-        w(_md_row([c["name"], "%.4g %%" % (100 * d.yields[(c["name"], "lo")]),
-                   "%.4g %%" % (100 * d.yields[(c["name"], "hi")]),
+        w(_md_row([c["name"], "%.6g %%" % (100 * d.yields[(c["name"], "lo")]),
+                   "%.6g %%" % (100 * d.yields[(c["name"], "hi")]),
                    "%s / %s" % (fmt(sp["sigma_abs_lo_pct"]), fmt(sp["sigma_oo_lo_pct"])),
                    "%s / %s" % (fmt(sp["sigma_abs_hi_pct"]), fmt(sp["sigma_oo_hi_pct"])),
                    sp["source"]]))
+    w("")
+
+
+def section_model(d, w):
+    w("## The model")
+    w("")
+    w("model/ predicts each output's current against supply, temperature, output voltage, "
+      "corner and range from its equations (model/equations.py; Design notes, Model), with "
+      "parameters that the model bench fits at each corner from block runs of the core, its "
+      "line step and the array's compliance knee, and checks against the whole generator at "
+      "points the fit did not use (rows model_lo and model_hi above). One output's current:")
+    w("")
+    w("    python3 -m model current --corner tt --vdd 0.8 --temp 27 --vout 0.5 --range lo")
+    w("")
+    w("It reads model/params/CORNER.json (make model-params, from the sign-off run named above); "
+      "the corners are %s. It covers 0.6 to 1.0 V, -10 to 80 C and outputs from 0 V to VDD, "
+      "and carries no mismatch in a single current: the spread is the yield table's."
+      % ", ".join(d.recs))
     w("")
 
 
@@ -1131,7 +1150,7 @@ def section_open(d, w):
 
 
 SECTIONS = (section_head, section_ip, section_rows, section_curves, section_usage,
-            section_noise_yield, section_open)
+            section_noise_yield, section_model, section_open)
 
 
 def build(args, root=ROOT):

@@ -72,7 +72,7 @@ def write_records(path, param_dir=params_mod.PARAM_DIR):
             lines.append("# yield against temperature (0.7 to 0.9 V at each): temp_c yield_pct")
             lines += ["%g %.5g" % (t, 100 * y) for t, y in ys]
             lines.append("")
-            summary.append("%s %s: worst model error %.2f %% at %.2f V, %g C, %.2f V out; with "
+            summary.append("%s %s: farthest from nominal %.2f %% at %.2f V, %g C, %.2f V out; with "
                            "%d sigma %.2f %%; least yield against temperature %.4g %%"
                            % (c, r, worst[4], worst[0], worst[1], worst[2], K_SIGMA, worst3[5],
                               100 * min(y for _, y in ys)))

@@ -390,3 +390,20 @@ def test_window_yield_known_answers():
     assert spread.window_yield(0.65, 0.65, 0.0, 0.01, outputs=1) == pytest.approx(0.5, abs=1e-6)
     with pytest.raises(ModelError):
         spread.window_yield(1.1, 1.0, 0.01, 0.01)
+
+
+# ---------------------------------------------------------------- the command line
+def test_command_line_current(capsys):
+    from model.__main__ import main
+    case = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "datasheet", "params")
+    rec = params.load("tt", case)
+    want = output_current(rec["params"], 0.8, 27, 0.5, "lo")
+    assert main(["current", "--corner", "tt", "--vdd", "0.8", "--temp", "27", "--vout", "0.5",
+                 "--range", "lo", "--params", case]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split()[0]) == pytest.approx(want * 1e9, rel=1e-5)
+    assert main(["current", "--corner", "no_such_corner", "--vdd", "0.8", "--temp", "27", "--vout", "0.5",
+                 "--range", "lo", "--params", case]) == 1
+    assert "missing" in capsys.readouterr().err
+    assert main(["current", "--corner", "tt", "--vdd", "1.8", "--temp", "27", "--vout", "0.5",
+                 "--range", "lo", "--params", case]) == 1
