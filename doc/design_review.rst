@@ -82,8 +82,10 @@ recorded in doc/runs/. Each result names its run and netlist.
      - medium
      - budget per cell of the at grid, supply term equal to the line budget, leakage signed
      - iout_lo and iout_hi over the vdd x temp grid at tt, slow_cold, fast_hot (signoff run)
-     - extracted array: iout_lo 26.3 %, iout_hi 27.1 % (slow_cold, 0 C, 0.7 V), met; the signed
-       budget is revisited with the model (not built yet)
+     - extracted array: iout_lo 26.3 %, iout_hi 27.1 % (slow_cold, 0 C, 0.7 V), met; the
+       model's grid over every corner (``make model-records``, doc/runs/model_grid.txt, model
+       figures) puts the farthest point at slow_cold, 0 C, 0.7 V with outputs at 0.25 V: -26.4 %
+       (low) and -26.7 % (high), 30.1 % and 32.4 % with 3 sigma of one output's mismatch spread
    * - R8
      - benches could pass a dead, zero-state or wrong-range circuit
      - high
@@ -116,14 +118,14 @@ recorded in doc/runs/. Each result names its run and netlist.
    * - R11
      - no CI-time budget for about 115 whole-generator runs
      - low
-     - short decks, one accuracy run for both ranges, faults aimed at short benches
+     - short decks, one accuracy run for both ranges, faults aimed at short benches, the model's
+       block runs once a corner in one command bench
      - run-time table in the README; the CI run's time
      - see the README, Run times
    * - R12
      - an unused output left open floats to 0 V and forward-biases its cascodes' drains into CB
      - medium
-     - the README says to tie unused outputs to VDD (the datasheet, not built yet, will say it
-       too)
+     - the README and the datasheet's usage rules say to tie unused outputs to VDD
      - benches/open_output.sp in ``make crossings`` at slow_hot, fast_hot and tt at 70 C
      - extracted array: with OUT4 at 0 V the other outputs move at most 0.20 % (slow_hot, low
        range), held to the compliance rows' 3 %
@@ -175,8 +177,10 @@ recorded in doc/runs/. Each result names its run and netlist.
        (schematic), the layout fault in layout/mirror_array.py with ``build = "make layout"``
      - faults check of both configurations (signoff run)
      - startup_injector_on_ng caught by startup_dead; ref9_island_merged caught by LVS (REF and
-       REF9 shorted); the model's fault goes into ptat_core when the model is built (not built
-       yet: listed in signoff/pending)
+       REF9 shorted); ptat_iref_unit_short (the IREF mirror one unit short, in ptat_core's
+       netlist) caught by iout_lo (44.7 % at slow_cold, 0 C, 0.7 V), and it moves the model's
+       fitted n_0 from 1.078 to 0.811 (-24.8 %) at slow_cold (``make fault-model``,
+       doc/runs/fault_model.txt)
    * - R17
      - start-up settling is a budget for the chain (PG and the REF loop), not for each node
      - high
@@ -214,6 +218,7 @@ recorded in doc/runs/. Each result names its run and netlist.
        doc/runs/startup_curve.txt)
      - tests/test_datasheet.py: each label (no block drawn, some, all, command bench, model
        rows) and the project's own configurations' labels; the datasheet's source column
-     - the tests pass; the datasheet itself is not generated yet: it waits for the model's
-       parameters, its yield and the .noise record (signoff/pending); until then the README
-       names the source of each figure
+     - the tests pass; doc/datasheet.md, generated from the signoff run of both configurations
+       and the model's parameters of that run, labels every whole-generator row "schematic with
+       the extracted array", array_compliance "extracted", model_lo and model_hi "model against
+       schematic with the extracted array", and the model's curves and yield "model"
