@@ -664,6 +664,20 @@ with the IREF mirror's systematic error in it. e_j is 0.16 % at 27 C and 2.4 % a
     then still runs on Sparse 1.3), and model/noise.py fails a run whose log names KLU, lacks
     "Using SPARSE 1.3 as Direct Linear Solver", or reports an error or an aborted analysis.
 
+## Model
+
+27. **The model bench's first runs gave no figure.** The first core deck averaged `-i(vc1)` in
+    `meas`, which ngspice refuses for an expression ("meas ... failed!"), and echoed empty
+    figures; the reader stopped at "no figure io1_lo". The first knee run read the outputs' sum
+    as i(Vc), which is negative for a sink, and the fit stopped at "no current at 0.5 V". Fix:
+    each sink current is a vector (`let ik1 = -i(vc1)`) before it is averaged, and the knee
+    reader negates i(Vc); both stops came from the bench's own checks, which are kept.
+28. **The faulty copy of make fault-model had no spread record.** The target builds its copy
+    with `git archive HEAD`, and the first run came before doc/runs/mismatch_ranges.txt was
+    committed; the model bench in the copy stopped at "no spread record" after printing its rows,
+    and the record said exit 1. Fix: the record is committed; a failed run now writes a FAILED
+    line into doc/runs/fault_model.txt as well as its exit.
+
 ## Start-up settling: attempts so far (row startup_settle, open)
 
 The row asks every output within 2 % of its final value 20 us after the supply ramp ends. The
