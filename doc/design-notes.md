@@ -2,7 +2,9 @@
 
 The first section says how the circuit and its benches work. The numbered entries after it are the
 design failures seen in simulation runs, each with what caused it and what changed. Figures are from
-the schematic netlists (no layout exists yet), at the corner named; those marked "gm/ID tables" come
+the netlists each note names at the corner named (the notes before the array was drawn, from the
+schematic netlists; later ones, from the whole generator with the extracted array, or from the
+model where they say so); those marked "gm/ID tables" come
 from the single-device sweeps of benches/gmid/ (`make gmid`). The direct ngspice runs named in the
 failure notes used the kit sections that `signoff sim` loads for the same corner; later figures come
 from `signoff sim` itself.
