@@ -19,6 +19,7 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
+from measure.bench import command_env, command_fail  # noqa: E402
 from model import blocks, fit, spread  # noqa: E402
 from model.equations import (M_P, PARAMS, ModelError, check_params, output_current,  # noqa: E402
                              resistance, junction_loss)
@@ -32,15 +33,11 @@ T_MID, VOUT_MID = 35, 0.7           # C, V: a third check off the temperature gr
 
 
 def fail(msg):
-    print("model: " + msg, file=sys.stderr)
-    sys.exit(1)
+    command_fail("model", msg)
 
 
 def env(name):
-    v = os.environ.get(name)
-    if v is None or v == "":
-        fail("%s is not set (run through signoff)" % name)
-    return v
+    return command_env("model", name)
 
 
 def run(deck, name, wdir):

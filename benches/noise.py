@@ -16,6 +16,7 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from measure import MeasureError  # noqa: E402
+from measure.bench import command_env, command_fail  # noqa: E402
 from model.equations import ModelError  # noqa: E402
 from model.noise import BAND, SPOTS, estimate  # noqa: E402
 
@@ -23,15 +24,11 @@ BLOCKS = ("ptat_core", "startup", "range_sel", "mirror_array")
 
 
 def fail(msg):
-    print("noise: " + msg, file=sys.stderr)
-    sys.exit(1)
+    command_fail("noise", msg)
 
 
 def env(name):
-    v = os.environ.get(name)
-    if v is None or v == "":
-        fail("%s is not set (run through signoff)" % name)
-    return v
+    return command_env("noise", name)
 
 
 def hz(f):

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from measure import MeasureError  # noqa: E402
+from measure.bench import command_env, command_fail, logical_lines  # noqa: E402
 from measure.iv import NOMINAL, in_range  # noqa: E402
 from measure.loopgain import current_ratio, margin, tian, voltage_ratio  # noqa: E402
 from measure.raw import read_plot  # noqa: E402
@@ -26,25 +27,11 @@ OP_TOL = 0.01       # the operating point's currents against the transient's: a 
 
 
 def fail(msg):
-    print("stability: " + msg, file=sys.stderr)
-    sys.exit(1)
+    command_fail("stability", msg)
 
 
 def env(name):
-    v = os.environ.get(name)
-    if v is None or v == "":
-        fail("%s is not set (run through signoff)" % name)
-    return v
-
-
-def join_continuations(text):
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
+    return command_env("stability", name)
 
 
 def insert_probe(netlist_text):
@@ -53,7 +40,7 @@ def insert_probe(netlist_text):
     The follower is the NMOS in mirror_array with drain VDD, gate IREF and source REF; its
     source goes to PROBE_NET, and VLPZ (V(REF) - V(PROBE_NET)) with ILPZ into REF, both zero at
     DC, close the loop again. Nothing else changes. Returns (netlist, followers found)."""
-    lines = join_continuations(netlist_text)
+    lines = logical_lines(netlist_text)
     out, inside, found = [], False, 0
     for line in lines:
         tok = line.split()

@@ -133,6 +133,24 @@ def read_out(path):
     return lines, code, seconds
 
 
+def sim_output(path):
+    """(lines, exit, seconds, command) of one signoff sim as make recorded it; Failed if absent."""
+    lines, code, seconds = read_out(Path(path))
+    if lines is None:
+        raise Failed("no output of signoff sim in %s" % path)
+    command = next((l[len("make: command "):] for l in lines if l.startswith("make: command ")),
+                   "?")
+    return lines, code, seconds, command
+
+
+def seed_of(run):
+    """The mismatch seed of a sample's run folder, from its deck; None if it has none."""
+    if not (run / "run.sp").is_file():
+        return None
+    m = re.search(r"(?m)^\.option seed=(\d+)", (run / "run.sp").read_text())
+    return int(m[1]) if m else None
+
+
 def limits_of(path):
     data = tomllib.loads(Path(path).read_text())
     rows = {row["name"]: row for row in data.get("spec", [])}
@@ -371,19 +389,12 @@ def crossings(args):
 
 # ---------------------------------------------------------------- mismatch
 def mismatch(args):
-    lines, code, seconds = read_out(Path(args.out))
-    if lines is None:
-        raise Failed("no output of signoff sim in %s" % args.out)
-    command = next((l[len("make: command "):] for l in lines if l.startswith("make: command ")),
-                   "?")
+    lines, code, seconds, command = sim_output(args.out)
     folder = Path(args.runs) / "spec" / "mismatch"
     samples, problems = [], []
     for k in range(1, args.samples + 1):
         run = folder / ("%s_sample_%d" % (args.corner, k))
-        seed = None
-        if (run / "run.sp").is_file():
-            m = re.search(r"(?m)^\.option seed=(\d+)", (run / "run.sp").read_text())
-            seed = int(m[1]) if m else None
+        seed = seed_of(run)
         figures, messages = read_logs(run, "mismatch")
         dev = [v for n, v in figures if n == "pair_dev_pct"]
         cur = {n: v for n, v in figures if re.fullmatch(r"i\d_lo_na", n)}
@@ -456,20 +467,13 @@ def mismatch(args):
 def spread(args):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
     from model.spread import sigmas  # noqa: E402
-    lines, code, seconds = read_out(Path(args.out))
-    if lines is None:
-        raise Failed("no output of signoff sim in %s" % args.out)
-    command = next((l[len("make: command "):] for l in lines if l.startswith("make: command ")),
-                   "?")
+    lines, code, seconds, command = sim_output(args.out)
     folder = Path(args.runs) / "spec" / "accuracy"
     names = ["i%d_%s_na" % (k, r) for r in ("lo", "hi") for k in range(1, 5)]
     samples, problems = [], []
     for k in range(1, args.samples + 1):
         run = folder / folder_of("%s_%s_sample_%d" % (args.corner, args.point, k))
-        seed = None
-        if (run / "run.sp").is_file():
-            m = re.search(r"(?m)^\.option seed=(\d+)", (run / "run.sp").read_text())
-            seed = int(m[1]) if m else None
+        seed = seed_of(run)
         figures, messages = read_logs(run, "accuracy")
         cur = {}
         for n, v in figures:

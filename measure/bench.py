@@ -129,3 +129,29 @@ def post_main(raw_name, measure, range_figures, argv=None, finish=None):
     if finish is not None:
         finish(fig)
     fig.exit()
+
+
+# ---------------------------------------------------------------- command benches
+def command_fail(bench, msg):
+    """A command bench's failure: its message on stderr and a non-zero exit."""
+    print("%s: %s" % (bench, msg), file=sys.stderr)
+    sys.exit(1)
+
+
+def command_env(bench, name):
+    """A variable that signoff sets for a command bench; a missing one fails the bench."""
+    v = os.environ.get(name)
+    if v is None or v == "":
+        command_fail(bench, "%s is not set (run through signoff)" % name)
+    return v
+
+
+def logical_lines(text):
+    """A SPICE netlist's lines with each '+' continuation joined to the line it continues."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out

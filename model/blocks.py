@@ -23,6 +23,7 @@ import os
 import re
 
 from measure import MeasureError
+from measure.bench import logical_lines
 from measure.raw import read_plot
 
 T_RAMP = 10e-6        # s: supply ramp, from all nodes at 0
@@ -46,20 +47,10 @@ class BlockRunError(Exception):
 
 # ---------------------------------------------------------------- netlist reading
 
-def _logical_lines(text):
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def subckt_lines(text, name):
     """The instance lines of .subckt name in a netlist's text (continuations joined)."""
     inside, body = False, []
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         tok = line.split()
         low = [t.lower() for t in tok]
         if low[:2] == [".subckt", name.lower()]:
@@ -132,6 +123,16 @@ OUTPUTS = "".join(
 SINKS = ["let ik%d = -i(vc%d)" % (k, k) for k in range(1, 5)]
 
 
+def _tran_start(what):
+    """.control lines: run the transient, quit 1 if it stopped short, form the sink currents."""
+    return ["set num_threads=1", "run",
+            "let tlast = time[length(time) - 1]",
+            "if tlast < %.6g" % (T_END * 0.999),
+            "  echo \"model %s run: the transient stopped at $&tlast s\"" % what,
+            "  quit 1",
+            "end"] + SINKS
+
+
 def _phase_meas(names):
     """.control lines: for each (label, vector) the average over each phase's last window, the
     same window T_CHK earlier, and a settled flag; echoed as 'label_ph = value'."""
@@ -152,6 +153,21 @@ def _phase_meas(names):
     return lines
 
 
+def _harness(temp, vdd, vout, top):
+    """The benches' harness around the whole generator (Design notes, Bench harness): the supply
+    ramped from 0 through 1 Ohm, RANGE low then high through 1 kOhm, each output on 1 pF and a
+    compliance source at vout through 1 kOhm."""
+    return """.temp {temp}
+.param vout={vout}
+Vsup vsrc 0 PWL(0 0 {tramp:.6g} {vdd})
+Rsup vsrc vdd 1
+Vrng rsrc 0 PWL(0 0 {tup:.6g} 0 {tup2:.6g} {vdd})
+Rrng rsrc rng 1k
+Xdut vdd 0 rng out1 out2 out3 out4 {top}
+{outputs}""".format(temp=temp, vout=vout, vdd=vdd, tramp=T_RAMP, tup=T_UP, tup2=T_UP + 10e-9,
+                    top=top, outputs=OUTPUTS.rstrip("\n"))
+
+
 def core_deck(header, cells, temp, vdd, one, ks, rx, rh):
     """The core run at temp (C) and vdd (V); one, ks, rx, rh from core_devices."""
     dev = "@m.xdut.xcore.{}.msky130_fd_pr__nfet_01v8_lvt[ibs]"
@@ -162,13 +178,7 @@ def core_deck(header, cells, temp, vdd, one, ks, rx, rh):
     rhl = " ".join(["XRHP", "rmp", "0", "0"] + rh[4:])
     save = " ".join(v for _, v in names + jn if not v.startswith("ik")) + " v(rkp) v(rmp)"
     save += " i(vc1) i(vc2) i(vc3) i(vc4)"
-    ctrl = ["set num_threads=1", "run",
-            "let tlast = time[length(time) - 1]",
-            "if tlast < %.6g" % (T_END * 0.999),
-            "  echo \"model core run: the transient stopped at $&tlast s\"",
-            "  quit 1",
-            "end"] + SINKS
-    ctrl += _phase_meas(names + jn)
+    ctrl = _tran_start("core") + _phase_meas(names + jn)
     ctrl += ["meas tran vrk avg v(rkp) from=%.6g to=%.6g" % (T_UP - T_AVG, T_UP),
              "meas tran vrm avg v(rmp) from=%.6g to=%.6g" % (T_UP - T_AVG, T_UP),
              "echo \"v_rk = $&vrk\"", "echo \"v_rm = $&vrm\""]
@@ -176,14 +186,7 @@ def core_deck(header, cells, temp, vdd, one, ks, rx, rh):
 .include {header}
 .include {cells}
 .include biasgen_probe.spice
-.temp {temp}
-.param vout=0.5
-Vsup vsrc 0 PWL(0 0 {tramp:.6g} {vdd})
-Rsup vsrc vdd 1
-Vrng rsrc 0 PWL(0 0 {tup:.6g} 0 {tup2:.6g} {vdd})
-Rrng rsrc rng 1k
-Xdut vdd 0 rng out1 out2 out3 out4 biasgen_probe
-{outputs}
+{harness}
 * res run: the core's two resistor sections alone, in series as in ptat_core, fed {ires} A
 Ires 0 rkp DC {ires:.6g}
 {rxl}
@@ -195,9 +198,9 @@ Ires 0 rkp DC {ires:.6g}
 {ctrl}
 .endc
 .end
-""".format(temp=temp, vdd=vdd, header=header, cells=cells, tramp=T_RAMP, tup=T_UP,
-           tup2=T_UP + 10e-9, outputs=OUTPUTS, ires=I_RES, rxl=rxl, rhl=rhl, save=save,
-           tend=T_END, ctrl="\n".join(ctrl))
+""".format(temp=temp, vdd=vdd, header=header, cells=cells,
+           harness=_harness(temp, vdd, 0.5, "biasgen_probe"), ires=I_RES, rxl=rxl, rhl=rhl,
+           save=save, tend=T_END, ctrl="\n".join(ctrl))
 
 
 def knee_deck(header, cells, temp, vdd, hi, iref, ibias, raw):
@@ -236,24 +239,12 @@ write {raw} i(vc) v(iref) v(ibias) v(ref)
 def check_deck(header, cells, temp, vdd, vout):
     """A whole-generator run at temp, vdd and vout, as the benches run it."""
     names = [("io%d" % k, "ik%d" % k) for k in range(1, 5)]
-    ctrl = ["set num_threads=1", "run",
-            "let tlast = time[length(time) - 1]",
-            "if tlast < %.6g" % (T_END * 0.999),
-            "  echo \"model check run: the transient stopped at $&tlast s\"",
-            "  quit 1",
-            "end"] + SINKS + _phase_meas(names)
+    ctrl = _tran_start("check") + _phase_meas(names)
     return """* model check run: whole generator, {temp} C, {vdd} V, outputs at {vout} V
 .include {header}
 .include {cells}
 .include netlist/biasgen.spice
-.temp {temp}
-.param vout={vout}
-Vsup vsrc 0 PWL(0 0 {tramp:.6g} {vdd})
-Rsup vsrc vdd 1
-Vrng rsrc 0 PWL(0 0 {tup:.6g} 0 {tup2:.6g} {vdd})
-Rrng rsrc rng 1k
-Xdut vdd 0 rng out1 out2 out3 out4 biasgen
-{outputs}
+{harness}
 .options method=gear reltol=1e-4
 .save i(vc1) i(vc2) i(vc3) i(vc4)
 .tran 50n {tend:.6g} uic
@@ -261,8 +252,8 @@ Xdut vdd 0 rng out1 out2 out3 out4 biasgen
 {ctrl}
 .endc
 .end
-""".format(temp=temp, vdd=vdd, vout=vout, header=header, cells=cells, tramp=T_RAMP,
-           tup=T_UP, tup2=T_UP + 10e-9, outputs=OUTPUTS, tend=T_END, ctrl="\n".join(ctrl))
+""".format(temp=temp, vdd=vdd, vout=vout, header=header, cells=cells,
+           harness=_harness(temp, vdd, vout, "biasgen"), tend=T_END, ctrl="\n".join(ctrl))
 
 
 # ---------------------------------------------------------------- readers

@@ -26,6 +26,11 @@ def load(corner, param_dir=PARAM_DIR):
     if not os.path.isfile(path):
         raise ModelError("no parameters for corner %r: %s is missing (make model-params)"
                          % (corner, path))
+    return _read(path)
+
+
+def _read(path):
+    """A parameter record from a JSON file, its parameters checked."""
     try:
         with open(path) as f:
             rec = json.load(f)
@@ -50,14 +55,7 @@ def collect(src, dst=PARAM_DIR):
             continue
         if not os.path.isfile(path):
             raise ModelError("%s is missing: the model bench failed at %s" % (path, name))
-        try:
-            with open(path) as f:
-                rec = json.load(f)
-        except (OSError, ValueError) as e:
-            raise ModelError("%s: %s" % (path, e))
-        if not isinstance(rec, dict) or not isinstance(rec.get("params"), dict):
-            raise ModelError("%s has no 'params' table" % path)
-        check_params(rec["params"])
+        rec = _read(path)
         corner = rec.get("corner", {}).get("name")
         if corner != name:
             raise ModelError("%s names corner %r" % (path, corner))
