@@ -210,7 +210,7 @@ on NG (caught by startup_dead), the IREF mirror of ptat_core one unit short (cau
 it moves the model's fitted n_0 by -24.8 % at slow_cold, doc/runs/fault_model.txt) and, in the
 array's configuration, the REF9 island merged into REF in the layout script (caught by LVS).
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
-the tests) took CI_TIME on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
+the tests) took 5 min 35 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
 took 6 min 24 s (its spec 301 s, its two planted faults 82 s), and `signoff run
 signoff/mirror_array.toml` 15 s.
 
