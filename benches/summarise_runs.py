@@ -151,6 +151,17 @@ def seed_of(run):
     return int(m[1]) if m else None
 
 
+def finish(head, body, problems, got, wanted, what):
+    """Print a sample record, with its problems (a count short of the samples asked for too)
+    under FAILED; the exit status."""
+    if got != wanted:
+        problems.append("%d of %d samples %s" % (got, wanted, what))
+    if problems:
+        body += ["", "FAILED:"] + ["  " + p for p in problems]
+    print("\n".join(head + body))
+    return 1 if problems else 0
+
+
 def limits_of(path):
     data = tomllib.loads(Path(path).read_text())
     rows = {row["name"]: row for row in data.get("spec", [])}
@@ -455,12 +466,7 @@ def mismatch(args):
         body.append("%d %s %.6g %s" % (k, seed, dev, " ".join(
             "%.6g" % cur.get("i%d_lo_na" % n, float("nan")) for n in range(1, 5))))
         body += ["#   " + m for m in messages]
-    if len(samples) != args.samples:
-        problems.append("%d of %d samples gave pair_dev_pct" % (len(samples), args.samples))
-    if problems:
-        body += ["", "FAILED:"] + ["  " + p for p in problems]
-    print("\n".join(head + body))
-    return 1 if problems else 0
+    return finish(head, body, problems, len(samples), args.samples, "gave pair_dev_pct")
 
 
 # ---------------------------------------------------------------- spread
@@ -509,12 +515,7 @@ def spread(args):
     body += ["", "# sample seed " + " ".join(names)]
     for k, seed, c in samples:
         body.append("%d %s %s" % (k, seed, " ".join("%.6g" % x for x in c)))
-    if len(samples) != args.samples:
-        problems.append("%d of %d samples gave all eight currents" % (len(samples), args.samples))
-    if problems:
-        body += ["", "FAILED:"] + ["  " + p for p in problems]
-    print("\n".join(head + body))
-    return 1 if problems else 0
+    return finish(head, body, problems, len(samples), args.samples, "gave all eight currents")
 
 
 def main(argv=None):

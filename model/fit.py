@@ -9,7 +9,7 @@ import math
 
 import numpy as np
 
-from .equations import K_RATIO, M_P, T_REF_C, thermal_voltage
+from .equations import K_RATIO, T_REF_C, thermal_voltage
 
 RES_TOL = 1e-3        # relative rms residual allowed of the resistor quadratic
 CORE_TOL = 2e-3       # relative rms residual allowed of n_eff's line over the temperatures
@@ -190,7 +190,3 @@ def fit_knee(v_out, i_out, vdd, rng, max_iter=GN_ITER):
         raise FitError("compliance sweep, %s range: the output current falls with voltage" % rng)
     return {"r_out_%s" % rng: 1 / (u * i5), "V_sat_%s" % rng: vs,
             "V_knee_%s" % rng: math.exp(lk)}
-
-
-# the design constant the core fit assumes, exported for the record
-DESIGN = {"K": K_RATIO, "m_p": M_P}

@@ -18,7 +18,6 @@ being the model's current over nominal at the points. The yield integrates that 
 
 import math
 import os
-import re
 
 import numpy as np
 
@@ -142,8 +141,3 @@ def chip_yield(rec, rng):
     m_min, m_max = current_span(rec["params"], rng)
     return window_yield(m_min, m_max, sa, so)
 
-
-def sample_name(line):
-    """'i3_hi_na' -> (3, 'hi'); None for another name."""
-    m = re.fullmatch(r"i([1-4])_(lo|hi)_na", line)
-    return (int(m[1]), m[2]) if m else None
