@@ -20,7 +20,7 @@ Rsup vsrc vdd 1
 * at VSS, as in the generator (PG is not used there; PGB is loaded by the nine IBIAS units' sources)
 Vrng rsrc 0 PWL(0 0 {t2} 0 {t2+10n} {vdd})
 Rrng rsrc rng 1k
-Xrs vdd 0 rng pg pgb ref ref9 range_sel
+Xrs vdd 0 rng pgb ref ref9 range_sel
 Cpgb pgb 0 50f
 Rpg pg 0 1G
 

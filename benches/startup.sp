@@ -11,6 +11,7 @@ bodytied-biasgen start-up bench: supply ramp of tramp, RANGE fixed, distance fro
 .param t_end={tramp+t_judge+t_tail}
 .param t_avg=2u                  $ averaging window at the end
 .param t_chk=10u                 $ settledness: the same window this much earlier
+.param t_cc=5u                   $ the REF driver's state is read at the ramp's end and this much later
 .param vout=0.5                  $ compliance source, V
 .param inom={200n*(1+9*hi_range)}  $ an output outside 0.5 to 1.5 x fails (design review R8)
 
@@ -37,12 +38,12 @@ Co4 out4 0 1p
 Ro4 out4 c4 1k
 Vc4 c4 0 {vout}
 
-.csparam tramp={tramp} t_judge={t_judge} t_end={t_end} t_avg={t_avg} t_chk={t_chk}
+.csparam tramp={tramp} t_judge={t_judge} t_end={t_end} t_avg={t_avg} t_chk={t_chk} t_cc={t_cc}
 .csparam inom={inom}
 * gear against point-to-point ringing; reltol 1e-4 resolves the 0.1 % settled check; uic: power-up from 0 V;
 * tmax 100 ns: the instant judged is a sample of the waveform, not an average
 .options method=gear reltol=1e-4
-.save i(vc1) i(vc2) i(vc3) i(vc4)
+.save i(vc1) i(vc2) i(vc3) i(vc4) v(xdut.iref) v(xdut.ref)
 .tran 100n {t_end} 0 100n uic
 
 .control
@@ -61,6 +62,7 @@ let tj = tramp + t_judge
 let ta = t_end - t_avg
 let tb = t_end - t_chk - t_avg
 let tc = t_end - t_chk
+let t5 = tramp + t_cc
 let ok = 1
 let guard = 0
 let dead = 0
@@ -71,13 +73,19 @@ while k < 5
   meas tran mj_{$kk} find ik{$kk} at=$&tj > /dev/null
   meas tran mf_{$kk} avg ik{$kk} from=$&ta to=$&t_end > /dev/null
   meas tran mc_{$kk} avg ik{$kk} from=$&tb to=$&tc > /dev/null
+  meas tran mp_{$kk} max ik{$kk} from=$&tramp to=$&t_end > /dev/null
   let ij = mj_{$kk}
   let ifin = mf_{$kk}
   let ichk = mc_{$kk}
+  let ipk = mp_{$kk}
   let v = ij * 1e9
   echo "i{$kk}_t20_na = $&v"
   let v = ifin * 1e9
   echo "i{$kk}_final_na = $&v"
+  if ifin > 0
+    let v = ipk / ifin
+    echo "i{$kk}_peak_over_final = $&v"
+  end
   if abs(ifin - ichk) > 1e-3 * abs(ifin)
     let ok = 0
     echo "startup: output {$kk} reads $&ifin against $&ichk A t_chk earlier: not settled"
@@ -95,6 +103,18 @@ while k < 5
   end
   let k = k + 1
 end
+* the REF driver's state (design review R21): V(DREF) - V(REF), DREF being the IREF net,
+* at the ramp's end, t_cc later and settled (the end window's average)
+let vcc = v(xdut.iref) - v(xdut.ref)
+meas tran mv_end find vcc at=$&tramp > /dev/null
+meas tran mv_5 find vcc at=$&t5 > /dev/null
+meas tran mv_fin avg vcc from=$&ta to=$&t_end > /dev/null
+let v = mv_end * 1e3
+echo "vcc_end_mv = $&v"
+let v = mv_5 * 1e3
+echo "vcc_5us_mv = $&v"
+let v = mv_fin * 1e3
+echo "vcc_final_mv = $&v"
 if guard = 1
   let settle = 100
   let dead = 4

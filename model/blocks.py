@@ -32,7 +32,7 @@ T_END = 170e-6        # s: end of the high-range phase
 T_AVG = 2e-6          # s: averaging window at the end of each phase
 T_CHK = 10e-6         # s: the same window this much earlier; settled within SETTLE_TOL
 SETTLE_TOL = 1e-3     # relative
-I_RES = 100e-9        # A: fed to the resistor sections, near the core's 93 nA at 27 C
+I_RES = 200e-9        # A: fed to the resistor sections, near the core's 186 nA at 27 C
 R_IREF_SRC = 10e9     # ohm: the knee run's IREF source impedance (the self-cascode PMOS: GOhm)
 R_IBIAS_SRC = 1e9     # ohm: the knee run's IBIAS source impedance (W/L 4/1 PMOS units)
 V_STEP = 0.01         # V: the knee run's output step
@@ -215,7 +215,7 @@ Iref vdd iref DC {iref:.6g}
 Rref vdd iref {rref:.3g}
 Ibias vdd ibias DC {ibias:.6g}
 Rbias vdd ibias {rbias:.3g}
-Xrs vdd 0 rng vdd pgb ref ref9 range_sel
+Xrs vdd 0 rng pgb ref ref9 range_sel
 Xarr vdd 0 iref ibias ref ref9 out1 out2 out3 out4 mirror_array
 Ro1 out1 c 1k
 Ro2 out2 c 1k

@@ -1,7 +1,7 @@
-* range_sel: RANGE decoder of bodytied-biasgen. Ports: VDD VSS RANGE PG PGB REF REF9
+* range_sel: RANGE decoder of bodytied-biasgen. Ports: VDD VSS RANGE PGB REF REF9
 * RANGE = 0: REF9 joined to REF, PGB at VSS (IBIAS x1); RANGE = 1: REF9 at VSS, PGB at VDD (IBIAS x10).
 
-.subckt range_sel VDD VSS RANGE PG PGB REF REF9
+.subckt range_sel VDD VSS RANGE PGB REF REF9
 * ---- inverter RB = not RANGE; lvt: a standard-Vt pair at 0.7 V, ss, 0 C took 30 us to raise RB
 XIN RB RANGE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ drives RB low into the lvt PMOS gates
 XIP RB RANGE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ raises RB (about 0.2 pF of gates) in under 1 us at ss, 0 C
@@ -13,5 +13,4 @@ XTN REF RB REF9 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.
 XTP REF RANGE REF9 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ as XTN
 * ---- REF9 pull-down, on in the high range: holds the nine idle bottoms and four sink units off
 XPD REF9 RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ gate from the pin, VGS = VDD; standard-Vt leaks least from REF9 in the low range
-* PG is not used here: the port keeps the core's wiring.
 .ends range_sel

@@ -65,7 +65,7 @@ def test_junction_loss_and_slope_factor():
 
 
 def test_output_current_terms():
-    i_ref = 2 * core_current(BASE, 27)
+    i_ref = core_current(BASE, 27)          # m_p = 1: IREF is the core current
     # at 0.8 V and 0.5 V out the output is IREF x M_r
     assert output_current(BASE, 0.8, 27, 0.5, "lo") == pytest.approx(i_ref, rel=1e-12)
     assert output_current(BASE, 0.8, 27, 0.5, "hi") == pytest.approx(10 * i_ref, rel=1e-12)

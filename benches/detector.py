@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""detector: the start-up comparator's DC transfer against a forced core current (design review R22).
+
+Two decks from the netlist that signoff gives, in $SIGNOFF_DIR:
+  1. the whole generator from a 10 us ramp, low range, IREF probed (the model's probe top): I0, the
+     settled core current (IREF is the core current: each side and IREF have the same composite
+     PMOS, m_p = 1);
+  2. the start-up block alone with its power-on node X held at VDD (as through a ramp), PG set by a
+     copy of one core side's PMOS diode (ptat_core's XP2_* units) and NG by a copy of the 1x diode
+     (XM1), both carrying x I0 and applied through unity buffers (the block's own kick, which acts
+     on the real core, must not move the forced point), x swept from 0.05 to 5 in log steps; DREF
+     at VDD / 2, REF at VSS.
+Prints I0, the kick's gate K at each x, the number of crossings of VDD / 2 and where the one
+crossing lies (trip_x: the kick ends above it). No row reads it: make detector records it at every
+corner (doc/runs/detector.txt). A failed run, a missing device or no crossing exits 1.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from measure.bench import command_env, command_fail, logical_lines  # noqa: E402
+from model import blocks  # noqa: E402
+
+N_POINTS = 61               # log steps of x from X_LO to X_HI
+X_LO, X_HI = 0.05, 5.0
+T_RAMP, T_END = 10e-6, 150e-6
+
+
+def fail(msg):
+    command_fail("detector", msg)
+
+
+def env(name):
+    return command_env("detector", name)
+
+
+def run(deck, name, cwd):
+    path = os.path.join(cwd, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    r = subprocess.run(["ngspice", "-b", path], cwd=cwd, capture_output=True, text=True,
+                       timeout=600)
+    with open(os.path.join(cwd, name + ".log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small).*$", r.stdout + r.stderr)
+    if r.returncode != 0 or bad:
+        fail("ngspice %s: %s" % (name, bad.group(0).strip() if bad else "exit %d" % r.returncode))
+    return r.stdout
+
+
+def subckt(text, name):
+    """(port line, instance lines) of .subckt name."""
+    inside, ports, body = False, None, []
+    for line in logical_lines(text):
+        low = line.lower().split()
+        if low[:2] == [".subckt", name]:
+            inside, ports = True, line.split()[2:]
+        elif inside and low[:1] == [".ends"]:
+            return ports, body
+        elif inside and low and not low[0].startswith("*"):
+            body.append(line.split("$")[0].strip())
+    fail("no .subckt %s in $SIGNOFF_NETLIST" % name)
+
+
+def startup_with_x(text):
+    """The start-up block as a subckt startup_x whose last port is its power-on node X."""
+    ports, body = subckt(text, "startup")
+    if not any(re.search(r"(?i)\bX\b", " ".join(b.split()[1:4])) for b in body):
+        fail("startup has no node X")
+    return ".subckt startup_x %s X\n%s\n.ends startup_x\n" % (" ".join(ports), "\n".join(body))
+
+
+def forced_diodes(text):
+    """Instance lines of a copy of one core side's PMOS diode (the XP2_* units, drain and gate on
+    PG) and of the 1x DT diode XM1 (drain, gate and body on NG), renamed XF*."""
+    _, body = subckt(text, "ptat_core")
+    out = []
+    for line in body:
+        tok = line.split()
+        name = tok[0].upper()
+        if name.startswith("XP2_") or name == "XM1":
+            nodes = ["0" if t.lower() == "vss" else t for t in tok[1:5]]
+            out.append(" ".join(["XF" + tok[0][1:]] + nodes + tok[5:]))
+    if sum(1 for o in out if o.upper().startswith("XFP2_")) < 2 or not any(
+            o.upper().startswith("XFM1 ") for o in out):
+        fail("ptat_core: no XP2_* diode units or no XM1 to copy")
+    return "\n".join(out)
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    wdir = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
+    link = os.path.join(wdir, "netlist")
+    if not os.path.exists(link):
+        os.symlink(os.path.join(ROOT, "netlist"), link)
+    with open(os.path.join(wdir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    try:
+        with open(netlist) as f:
+            cells = f.read()
+        with open(os.path.join(ROOT, "netlist", "biasgen.spice")) as f:
+            probe = blocks.probe_top(f.read())
+    except (OSError, blocks.BlockRunError) as e:
+        fail(str(e))
+    with open(os.path.join(wdir, "biasgen_probe.spice"), "w") as f:
+        f.write(probe)
+
+    # 1. the settled core current
+    outs = "".join("Co{k} out{k} 0 1p\nRo{k} out{k} c{k} 1k\nVc{k} c{k} 0 0.5\n".format(k=k)
+                   for k in range(1, 5))
+    deck = """* detector: settled core current
+.include {header}
+.include {cells}
+.include biasgen_probe.spice
+.temp {temp}
+Vsup vsrc 0 PWL(0 0 {tr:.6g} {vdd})
+Rsup vsrc vdd 1
+Vrng rng 0 0
+Xdut vdd 0 rng out1 out2 out3 out4 biasgen_probe
+{outs}.options method=gear reltol=1e-4
+.save i(v.xdut.vpi)
+.tran 100n {te:.6g} uic
+.control
+run
+meas tran i0 avg i(v.xdut.vpi) from={ta:.6g} to={te:.6g}
+meas tran i0b avg i(v.xdut.vpi) from={tb:.6g} to={tc:.6g}
+echo "i0_core = $&i0"
+echo "i0_check = $&i0b"
+.endc
+.end
+""".format(header=header, cells=netlist, temp=temp, tr=T_RAMP, vdd=vdd, outs=outs,
+           te=T_END, ta=T_END - 2e-6, tb=T_END - 12e-6, tc=T_END - 10e-6)
+    run(deck, "core", wdir)
+    try:
+        got = blocks.read_figures(os.path.join(wdir, "core.log"), ["i0_core", "i0_check"])
+    except blocks.BlockRunError as e:
+        fail(str(e))
+    i0, i0b = abs(got["i0_core"]), abs(got["i0_check"])
+    if not 50e-9 < i0 < 500e-9 or abs(i0b / i0 - 1) > 1e-3:
+        fail("the core current %.4g A (%.4g A 10 us earlier) is dead or unsettled" % (i0, i0b))
+    print("i0_core_na = %.5g" % (i0 * 1e9))
+
+    # 2. the DC transfer of the comparator
+    xs = [X_LO * (X_HI / X_LO) ** (k / (N_POINTS - 1)) for k in range(N_POINTS)]
+    with open(os.path.join(wdir, "startup_x.spice"), "w") as f:
+        f.write(startup_with_x(cells))
+    ports, _ = subckt(cells, "startup")
+    conn = {"vdd": "vdd", "vss": "0", "ng": "ngd", "pg": "pgd", "dref": "dref", "ref": "0"}
+    try:
+        pins = " ".join(conn[p.lower()] for p in ports)
+    except KeyError as e:
+        fail("startup has a port the bench does not know: %s" % e)
+    loop = "\n".join("alter ix = {i:.6g}\nop\nlet k{n} = v(xdet.k)\necho \"k_{n} = $&k{n}\"".format(
+        i=x * i0, n=n) for n, x in enumerate(xs))
+    deck = """* detector: DC transfer against a forced core current
+.include {header}
+.include {cells}
+.include startup_x.spice
+.temp {temp}
+Vdd vdd 0 {vdd}
+Vx xpow 0 {vdd}
+Vdref dref 0 {half}
+Xdet {pins} xpow startup_x
+* one core side's PMOS diode and the 1x DT diode, each carrying x I0; their voltages are applied
+* to the block through unity buffers, so that its injector and NG lift, which act on the real core,
+* leave the forced operating point alone
+{diodes}
+Ix pg 0 DC {i0:.6g}
+Ixn vdd ng DC {i0:.6g}
+Epg pgd 0 pg 0 1
+Eng ngd 0 ng 0 1
+.control
+{loop}
+.endc
+.end
+""".format(header=header, cells=netlist, temp=temp, vdd=vdd, half=vdd / 2, pins=pins,
+           diodes=forced_diodes(cells), i0=i0, loop=loop)
+    # both sources carry x I0: the loop alters both
+    deck = re.sub(r"alter ix = (\S+)", r"alter ix = \1\nalter ixn = \1", deck)
+    run(deck, "transfer", wdir)
+    try:
+        ks = blocks.read_figures(os.path.join(wdir, "transfer.log"),
+                                 ["k_%d" % n for n in range(N_POINTS)])
+    except blocks.BlockRunError as e:
+        fail(str(e))
+    k = [ks["k_%d" % n] for n in range(N_POINTS)]
+    for n, x in enumerate(xs):
+        print("note: x %.4f  K %.4f V" % (x, k[n]))
+    high = [v > vdd / 2 for v in k]
+    flips = [n for n in range(1, N_POINTS) if high[n] != high[n - 1]]
+    print("crossings = %d" % len(flips))
+    if not high[0]:
+        fail("the kick is off at x = %.2f: a dead core would not be kicked" % X_LO)
+    if len(flips) != 1:
+        fail("%d crossings of VDD / 2 (one wanted)" % len(flips))
+    n = flips[0]
+    # the crossing by linear interpolation of K against log x
+    a, b = k[n - 1] - vdd / 2, k[n] - vdd / 2
+    lx = math.log(xs[n - 1]) + (math.log(xs[n]) - math.log(xs[n - 1])) * a / (a - b)
+    print("trip_x = %.4g" % math.exp(lx))
+
+
+if __name__ == "__main__":
+    main()
