@@ -194,18 +194,29 @@ Eng ngd 0 ng 0 1
     k = [ks["k_%d" % n] for n in range(N_POINTS)]
     for n, x in enumerate(xs):
         print("note: x %.4f  K %.4f V" % (x, k[n]))
+    n, trip = trip_point(xs, k, vdd)
+    print("crossings = %d" % n)
+    print("trip_x = %.4g" % trip)
+
+
+def trip_point(xs, k, vdd):
+    """(crossings, x) of the kick's gate k against the forced current xs: K must start high (a
+    dead core is kicked) and cross VDD / 2 once; x of the crossing by linear interpolation of K
+    against log x. Anything else fails."""
+    if len(xs) != len(k) or len(xs) < 2:
+        fail("%d currents against %d readings of K" % (len(xs), len(k)))
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        fail("the forced currents do not rise")
     high = [v > vdd / 2 for v in k]
-    flips = [n for n in range(1, N_POINTS) if high[n] != high[n - 1]]
-    print("crossings = %d" % len(flips))
+    flips = [n for n in range(1, len(k)) if high[n] != high[n - 1]]
     if not high[0]:
-        fail("the kick is off at x = %.2f: a dead core would not be kicked" % X_LO)
+        fail("the kick is off at x = %.3g: a dead core would not be kicked" % xs[0])
     if len(flips) != 1:
         fail("%d crossings of VDD / 2 (one wanted)" % len(flips))
     n = flips[0]
-    # the crossing by linear interpolation of K against log x
     a, b = k[n - 1] - vdd / 2, k[n] - vdd / 2
     lx = math.log(xs[n - 1]) + (math.log(xs[n]) - math.log(xs[n - 1])) * a / (a - b)
-    print("trip_x = %.4g" % math.exp(lx))
+    return len(flips), math.exp(lx)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ Design review: each finding, its fix and the run that covers it
 
 The findings are those of the design review of the plan (R1 to R14), of its second review (S1 and
 S2 below: the second review's cases 1 and 2) and of the review of the first build and of the plan
-for the drawn array and the model (R15 to R20). Severity: *high*, a row fails or the circuit does
+for the drawn array and the model (R15 to R20), and of the review of the start-up and REF driver
+redesign plan (R21 to R24). Severity: *high*, a row fails or the circuit does
 not work; *medium*, a figure could be wrong or unguarded; *low*, a record or a document is missing.
 
 Sources of the figures: "signoff run" is the whole sign-off of CI (``make signoff``), in which every
@@ -173,23 +174,25 @@ recorded in doc/runs/. Each result names its run and netlist.
    * - R16
      - a planted fault in a drawn block's schematic changes nothing simulated
      - medium
-     - a fault lives in the form that is simulated: the start-up fault in netlist/startup.spice
-       (schematic), the layout fault in layout/mirror_array.py with ``build = "make layout"``
+     - a fault lives in the form that is simulated: the start-up faults in netlist/startup.spice
+       and the core's in netlist/ptat_core.spice (schematics), the layout fault in
+       layout/mirror_array.py with ``build = "make layout"``
      - faults check of both configurations (signoff run)
-     - startup_injector_on_ng caught by startup_dead; ref9_island_merged caught by LVS (REF and
-       REF9 shorted); ptat_iref_unit_short (the IREF mirror one unit short, in ptat_core's
-       netlist) caught by iout_lo (44.7 % at slow_cold, 0 C, 0.7 V), and it moves the model's
-       fitted n_0 from 1.078 to 0.811 (-24.8 %) at slow_cold (``make fault-model``,
+     - startup_injector_on_ng and startup_ref_clamp_on_kb caught by startup_dead;
+       ref9_island_merged caught by LVS (REF and REF9 shorted); ptat_iref_unit_long (one IREF
+       mirror unit at the core units' L = 8, in ptat_core's netlist) caught by iout_lo at
+       fast_hot, and it moves the model's fitted n_0 (``make fault-model``,
        doc/runs/fault_model.txt)
    * - R17
      - start-up settling is a budget for the chain (PG and the REF loop), not for each node
      - high
-     - the start-up redesign budgets PG and the REF loop together; it is not built yet, and the
-       row stays open
+     - the start-up redesign budgets the chain (Design notes, Start-up settling): the core at IREF
+       for PG's constant, a thresholded kick, Cc pre-charged; the REF loop itself is unchanged
      - ``make stability-runs`` (doc/runs/stability.txt): the REF loop's UGF and phase margin on
        the extracted array; startup_settle (signoff run)
-     - extracted array: UGF 23.4 to 46.3 kHz, phase margin 61.0 to 65.7 degrees (about 30 kHz at
-       tt: a 5 us loop, short of the 2.5 us the chain needs at slow_cold); startup_settle open
+     - extracted array: UGF 23.4 to 46.3 kHz, phase margin 60.9 to 65.7 degrees (signoff run:
+       60.9 least); startup_settle 2.89 % worst (slow_hot, high range, 10 us ramp; 20.0 % before
+       the redesign), open
    * - R18
      - well capacitance counted twice once the array is extracted
      - medium
@@ -222,3 +225,50 @@ recorded in doc/runs/. Each result names its run and netlist.
        and the model's parameters of that run, labels every whole-generator row "schematic with
        the extracted array", array_compliance "extracted", model_lo and model_hi "model against
        schematic with the extracted array", and the model's curves and yield "model"
+   * - R21
+     - the REF loop is limited by the charge on Cc, not by its UGF: the follower is off until Cc
+       holds its VGS, and only the sinks' share of IREF charges it
+     - high
+     - while the kick runs, the start-up holds REF at VSS (XRC) and feeds DREF (XPCa, XPCb), so Cc
+       charges through the follower towards its VGS; Cc stays 8 pF (the array is not redrawn)
+     - the start-up bench's vcc_end_mv, vcc_5us_mv and vcc_final_mv, V(DREF) - V(REF) at the
+       ramp's end, 5 us later and settled, every corner, both ranges (signoff run)
+     - extracted array, 10 us ramp: 5 us after the ramp's end within 3 n UT (92 mV at 0 C) of its
+       settled value in every run (slow_cold 255 against 232 mV, sf_cold 155 against 192 mV);
+       at the ramp's end within it at tt, fast_hot, sf_hot and slow_hot's high range only: at
+       slow_cold (43, 45 mV against 232, 236) and sf_cold (25, 33 against 192, 195) the kick and
+       the pre-charge still run at the ramp's end, and at slow_hot (274, 276 against 167, 191)
+       the core overshoots; budget missed at the ramp's end, met 5 us later
+   * - R22
+     - the start-up detector had no threshold: its release was X's discharge, a timer
+     - high
+     - a comparator of a degenerated DT replica on NG (W/L 33 at L = 2, R' = R in high_po)
+       against a full-scale PMOS copy of a core side on PG, powered from X (netlist/startup.spice)
+     - bench detector (``make detector``, doc/runs/detector.txt): the kick's gate K against a
+       forced core current, 0.05 to 5 x, every corner of the sign-off
+     - one crossing at every corner, at 0.71 (tt), 0.76 (slow_cold), 0.79 (slow_hot), 0.66
+       (fast_hot), 0.82 (sf_cold) and 0.82 (sf_hot) of the settled core current: inside 0.6 to
+       0.85, met
+   * - R23
+     - a smaller PG multiplies the kick's overshoot; the injector's drive spans two decades
+     - high
+     - the kick ends at the comparator's threshold, W swinging in about 0.1 us; NG is lifted with
+       PG so that the core does not fall back at the release
+     - the start-up bench's i1_peak_over_final (each output's peak after the ramp's end over its
+       final value), every corner and crossing (signoff run; ``make crossings``)
+     - extracted array, 10 us ramp: 1.4 to 1.6 x at fast_hot, 1.2 to 1.5 at sf_cold, 2.0 to 3.5 at
+       slow_cold, 2.2 to 2.8 at sf_hot, 4.2 to 5.4 at tt, 6.8 to 9.9 at slow_hot; every 1 ms ramp
+       1.005 to 1.010. The 1.3 x budget is missed at every corner after a 10 us ramp: the core
+       runs on past the trip while NG catches up (Design notes, Start-up settling)
+   * - R24
+     - the plan's 2.5 us for PG had no lever within its allowances
+     - high
+     - the core at IREF with a one-to-one copy (R halved), core units W 60 and IREF units at
+       L = 12 + 2 for line; PG's budget 4 us, iq_lo's allowance 0.75 uA, line_hi's margin at
+       least 0.7 points
+     - the line bench at slow_cold and sf_cold for each PMOS resize (Design notes, Start-up
+       settling); iq and line rows (signoff run)
+     - line_hi 4.15 % worst (sf_cold, margin 0.85 points; 4.27 % before), line_lo 4.01 %; iq_lo
+       0.744 uA (0.535 before, allowance 0.75); PG's constant about 5.5 us at slow_cold from the
+       core's relaxation, against the budget's 4 us: the 4 us resizes cost line_hi 0.4 to 1.1
+       points more than the margin allows

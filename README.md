@@ -21,12 +21,15 @@ Still open: start-up settling after a 10 us ramp ([What is open](#what-is-open))
  VDD ──┬───────────────┬────────────────────────────┬───────────────────────────────────────┐
  ┌─────┴─────┐ NG, PG  ┌┴────────────────────┐ IREF  ┌┴──────────────────────────────────────┐│
  │ startup   │◀──────▶│ ptat_core            │──────▶│ mirror_array                           │├─▶ OUT1
- │ PMOS-copy │        │ DT lvt pair 1:8,     │ IBIAS │  reference leg: 1 + 9 stacks (DREF)    │├─▶ OUT2
- │ comparator│        │ R = xhigh_po+high_po │──────▶│  REF follower from DREF, Cc across it  │├─▶ OUT3
- │ + injector│        │ self-cascode PMOS lvt│       │  cascode bias: replica diode on        │└─▶ OUT4
- └───────────┘        └─────────▲────────────┘       │  replica bottoms; 4 x 10 output stacks │
-                           PGB  │ (9 IBIAS units'    └───────▲──────────────▲─────────────────┘
- RANGE ─▶ ┌───────────┐─────────┘  sources)             REF9 │          REF │
+ │ replica on│        │ DT lvt pair 1:8,     │ IBIAS │  reference leg: 1 + 9 stacks (DREF)    │├─▶ OUT2
+ │ NG against│        │ R = xhigh_po+high_po │──────▶│  REF follower from DREF, Cc across it  │├─▶ OUT3
+ │ a copy on │        │ self-cascode PMOS lvt│       │  cascode bias: replica diode on        │└─▶ OUT4
+ │ PG; kicks │        │ each side at IREF    │       │  replica bottoms; 4 x 10 output stacks │
+ │ PG and NG,│        └─────────▲────────────┘       │                                        │
+ │ charges Cc│──────────────────┼── DREF, REF ──────▶│                                        │
+ └───────────┘             PGB  │ (9 IBIAS units'    └───────▲──────────────▲─────────────────┘
+                                │  sources)             REF9 │          REF │
+ RANGE ─▶ ┌───────────┐─────────┘                            │              │
           │ range_sel │──────────────────────────────────────┴──────────────┘
           └───────────┘  RANGE=0: REF9 joined to REF, PGB at VSS (IBIAS x1)
                          RANGE=1: REF9 at VSS,         PGB at VDD (IBIAS x10)
@@ -38,9 +41,9 @@ switch gates, wells and bias sources, never a drain.
 
 | block | file | what it does |
 |---|---|---|
-| ptat_core | netlist/ptat_core.spice | subthreshold beta multiplier, DT nfet_01v8_lvt pair 1:8 in one p-well, R = res_xhigh_po + res_high_po (1 : 4.6, first-order TC near 0), self-cascode pfet_01v8_lvt mirror, 1 pF on NG against supply-ramp coupling; IREF, IBIAS (schematic) |
-| startup | netlist/startup.spice | PMOS copy of the core current against an NMOS on NG; while the core is dead it pulls PG down (schematic) |
-| range_sel | netlist/range_sel.spice | lvt RANGE inverter; REF-REF9 pass gate and REF9 pull-down; PGB driver (sources of the nine switched IBIAS units) (schematic) |
+| ptat_core | netlist/ptat_core.spice | subthreshold beta multiplier, DT nfet_01v8_lvt pair 1:8 in one p-well, R = res_xhigh_po + res_high_po (1 : 4.6, first-order TC near 0), self-cascode pfet_01v8_lvt mirror with each side at IREF and a one-to-one IREF copy at longer L, 1 pF on NG against supply-ramp coupling; IREF, IBIAS (schematic) |
+| startup | netlist/startup.spice | comparator: a degenerated DT replica on NG against a full-scale PMOS copy of a side on PG, powered from a power-on node; below 0.66 to 0.82 of the core current it pulls PG down, lifts NG, holds REF at VSS and charges the REF driver's Cc (schematic) |
+| range_sel | netlist/range_sel.spice | lvt RANGE inverter; REF-REF9 pass gate and REF9 pull-down; PGB driver (sources of the nine switched IBIAS units); ports VDD VSS RANGE PGB REF REF9 (schematic) |
 | mirror_array | netlist/mirror_array.spice, layout/mirror_array.py | reference leg, REF line driver (DT follower, compensated), replica cascode bias, 4 x 10 output stacks; drawn, 86.6 x 97.0 um |
 | biasgen (top) | netlist/biasgen.spice | wires the blocks, with wire loads between blocks and the well junctions that the extraction lacks |
 

@@ -35,30 +35,45 @@ slope factor that the DT connection brings near 1, falls across R:
 
 It is proportional to absolute temperature because R has a first-order TC near zero: res_xhigh_po
 (tc1 = -2.47e-3) in series with res_high_po (tc1 = +5.14e-4), about 1 : 4.8 in resistance
-(architecture, Devices). As drawn, the res_xhigh_po is 0.35 um wide, about 106 kOhm at 2000 ohm/sq,
-and the res_high_po 0.35 um wide, about 485 kOhm at 325 ohm/sq in a serpentine: high_po :
-xhigh_po = 4.6 zeroes the slope from 0 to 70 C at typical (res_tc bench). Both substrate terminals
+(architecture, Devices). As drawn, the res_xhigh_po is 0.35 um wide, about 53 kOhm at 2000 ohm/sq,
+and the res_high_po 0.35 um wide, about 242 kOhm at 325 ohm/sq in a serpentine: high_po :
+xhigh_po = 4.6 zeroes the slope from 0 to 70 C at typical (res_tc bench). R is half of what it was
+before the start-up redesign, since each side now carries IREF, not IREF/2. Both substrate terminals
 are at VSS. The xhigh_po device is res_xhigh_po_tc, the kit's res_xhigh_po with its TC restored
 (Resistor fix, below; design review R14).
 
 The p mirror on PG is pfet_01v8_lvt: the standard pfet_01v8 cannot bias the core inside 0.7 V
-(design review R1). Each unit is a self-cascode: XP*a (W/L 50/8, source at VDD) under XP*b
-(W/L 50/2, four times stronger, same gate), which holds XP*a's drain about UT ln 5 below VDD
-whatever the output does, for some 40 mV more headroom. Two units serve each core side (composite
-W/L about 10): VSG is about 0.48 V at 70 nA at ss, 0 C (gm/ID tables), which leaves M2 0.2 V at
-0.7 V (architecture, Headroom at 0.7 V, slow and cold). The long L is for the line budget (core
-<= 1.5 %, PMOS outputs <= 1.5 %: architecture, Other budgets): the VSD of IREF and of XP1 moves with
-the whole supply step, and the output moved 18 % from 0.7 to 0.9 V with plain L = 1 units, 6.5 %
-with L = 4, 5.3 % with L = 8 and 4.0 % with the self-cascode (slow, cold, high range; note 12). W
-stays 50: PG's gate area sets how fast the core settles after the start-up kick (Start-up settling).
+(design review R1). Each unit is a self-cascode: XP*a (source at VDD) under XP*b (four times
+stronger, same gate), which holds XP*a's drain about UT ln 5 below VDD whatever the output does, for
+some 40 mV more headroom. Each core side is two units of W/L 60/8 over 60/2 (composite W/L 12) and
+carries IREF itself: the core runs at the reference current, and IREF is a one-to-one copy (m_p = 1)
+by two units of 84/12 over 84/2, the same composite W/L at a longer L. Until the start-up redesign
+each side carried IREF/2 on two units of 50/8 over 50/2 and IREF had four such units: PG, with
+about 4000 um2 of PMOS gate, relaxed with some 8 us at slow_cold after the start-up kick, and the
+row startup_settle missed by 20 % (Start-up settling, below). A side at IREF halves R and doubles
+the current that charges PG for 190 nA more supply current, which brings PG's constant to about
+5.5 us at slow_cold with 4752 um2 on PG.
+
+The lengths are for the line budget (core <= 1.5 %, PMOS outputs <= 1.5 %: architecture, Other
+budgets). From 0.7 to 0.9 V the IREF mirror's drain DREF stays put while its source moves with the
+supply, so its output resistance sets most of the line error; in the high range DREF is 65 mV higher
+(REF carries the whole leg's current on one bottom) and the self-cascode runs within some 140 mV of
+VDD at slow_cold. The output moved 18 % with plain L = 1 units, 6.5 % with L = 4, 5.3 % with L = 8
+and 4.0 % with the first self-cascode (slow, cold, high range; note 12). With the core at IREF, the
+same 50/8 over 50/2 units moved line_hi to 4.55 % at slow_cold and 4.96 % at sf_cold: at sf, 0 C the
+double current density raised VSG by 20 mV and left the K side's NMOS 65 mV (2.8 UT) of drain-source
+voltage at 0.7 V, so K's effective ratio moved with the supply. Two changes recover it: IREF's
+units at L = 12 + 2 (its output resistance), and the core's units at W = 60 (PG 24 mV higher at sf,
+0 C). Line then reads 3.88 % at slow_cold and 4.15 % at sf_cold (high range), against 4.27 % and
+3.89 % before (Start-up settling, below: the PMOS resize's records).
 
 Outputs of the core:
-- IREF, four units (2 x the core current), feeds the reference leg of the mirror array.
+- IREF, two units (the core current), feeds the reference leg of the mirror array.
 - IBIAS is one unit always on (XPB0) plus nine (XPB1 to XPB9) whose sources sit on PGB, which
   range_sel drives to VDD in the high range (x10) and to VSS in the low range (x1). Its units are
-  W/L 4/1, about IREF/3 each (short L carries more). IBIAS only biases the cascodes, through a ratio
-  that is logarithmic in it (cascode bias, below), so its units carry neither matching area nor long
-  L.
+  W/L 2/1, about IREF/2.5 each (short L carries more). IBIAS only biases the cascodes, through a
+  ratio that is logarithmic in it (cascode bias, below), so its units carry neither matching area
+  nor long L.
 - The nine are switched at their sources, not at their gates: at ff, 70 C, 0.9 V the lvt mirror runs
   at VSG = 74 mV, so a unit with its gate at VDD still carries a third of its on current (note 11).
   With its source at VSS a unit can conduct only from IBIAS towards VSS, and only where PG sits
@@ -75,40 +90,62 @@ with it the mirror, carries that much less: an estimated 0.07 nA at slow_hot (VB
 0.1 % of the core current (design review R13). It is simulation only: no such device is drawn, and a
 layout of this block must leave it out of LVS.
 
-XCN, a 1 pF MIM from NG to VSS, balances the NG well's junction to VDD (0.69 pF): NG has little
+XCN, a 1 pF MIM from NG to VSS, balances the NG well's junction to VDD (0.80 pF): NG has little
 other capacitance to VSS, since the DT tie shorts its gate-to-body part, so without XCN a fast
 supply ramp carried NG up to a running core's level and the start-up's detector released the kick
 too early at hot crossings (note 24).
 
 ### Start-up
 
-netlist/startup.spice is a current comparator on node X driving an injector:
-- XSN, a plain nfet_01v8_lvt on NG (body at VSS, W/L 8), pulls X down.
-- XSP, a PMOS copy of the core current (gate PG, W/L 2/8, about a fortieth of a core side: 2 to 3 nA
-  over corners), pulls X up, with several times less current than XSN at a running core's NG (0.25
-  to 0.31 V; gm/ID tables).
-- XCX, a MIM capacitor of about 200 fF, ties X to VDD, so that X follows any supply ramp at about
-  0.6 VDD while the core is dead.
-- XI, the injector (nfet_01v8_lvt, W/L 8, gate X), then pulls the p mirror's gate PG towards VSS:
-  the mirror feeds the n pair, NG rises and the core's positive feedback takes over. XSN discharges
-  X within microseconds and XI turns off (VGS = 0).
+netlist/startup.spice kicks the core out of its zero-current state, ends the kick at a threshold of
+the core's own current, and leaves the REF driver's compensation capacitor charged (design review R21
+to R23). Its ports are VDD, VSS, NG, PG, DREF (the array's IREF net) and REF.
 
-With 50 fF on X and an injector of W/L 2 the kick ran out before the core, with some 4000 um2 of
-PMOS gate on PG, could start: hence 200 fF and W/L 8 (note 10). The injector is lvt because a
-standard-Vt one (VT 0.55 V) could not start the core at ss, 0 C, 0.7 V (note 9).
+Power-on node X. XCX (a MIM of about 200 fF) ties X to VDD, so X follows a supply ramp at about 0.6
+VDD while the core is dead; XSP (a PMOS copy of a fortieth of a side) holds it there against XSN's
+leakage through a 1 ms ramp. Once the core runs, XSN (a plain lvt NMOS on NG) empties X within 10 to
+60 us. X powers the comparator: XSW, in the replica's source, conducts only while X is up, so the
+comparator draws no current once the start is over, and the static current of the block is XSP's
+few nA.
 
-XSN and XSP both grow with the core current, so their ratio decides, not a fixed threshold. XSN
-grows the slower (plain: 88 mV/decade against the pair's 72) but keeps the upper hand through the
-kick's overshoot at all four corners (startup_dead is 0 in every run). The margin is not wide: with
-a mirror of half the width the kick drives XSP into strong inversion at slow, cold and the
-comparator latches (Start-up settling, attempt 3). Once the core runs, the static current is XSP's 2
-to 3 nA, and XI leaks 30 pA into PG at VGS = 0 (ff, 70 C).
+Threshold (R22). Node W compares two currents:
+- XDR, a DT nfet_01v8_lvt replica of the 1x diode on NG (W/L 33 against XM1's 4, L = 2), with a
+  resistor R' = R (res_high_po, 318 um) in its source, sinks from W. Like the core's K side it grows
+  as the core current at first and then, degenerated, only logarithmically;
+- XDC, a PMOS copy of one core side (W/L 12 at L = 2, full scale), sources into W with the core's
+  actual current: it sees PG, so a ramp that lifts NG while PG carries nothing reads as a dead core
+  (note 24's case).
+While the core is below the threshold the replica wins and W is low; above it the copy wins and W
+rises to VDD. The geometry alone (K' = 8.25) would put the crossing at x = 1; the two short-L devices
+bring it to 0.66 to 0.82 of the settled core current at the six corners of the sign-off, with one
+crossing from 0.05 to 5 x (bench detector, `make detector`, doc/runs/detector.txt). The copy is full
+scale so that W swings in about 0.1 us at the crossing: a copy at a twentieth took about 1 us and
+the kick ran on (Start-up settling, attempt 2). Two minimum inverters make K = not W and KB.
 
-The first cuts failed (notes 6 to 8): a detector on NG alone shut the injector off too early at
-typical, since a running core's NG at ff, 70 C is no higher than a half-started one's at typical; an
-injector pushing NG from VDD latched on, as it raised its own detector's pull-down; a PMOS pull-down
-of PG stopped near |VTP| above VSS and could not start the core at ss, 0 C. The settling after the
-kick misses startup_settle for 10 us ramps (signoff/pending; Start-up settling).
+The kick (R23). While K is high:
+- XI (lvt, W/L 0.42/0.7) pulls PG down: about 2.6 uA at slow_cold, so PG's 18 pF moves 0.45 V in
+  some 3 us;
+- XIN (PMOS, W/L 0.42/8, gate KB) lifts NG with it. NG follows PG only through the 1x side's own
+  current, 1 to 4 us late at a few nA, so that a kick on PG alone left NG behind: the core then fell
+  back from 1.1 to 0.7 of its current at the release (attempt 5).
+Both stop when K falls at the threshold, so the kick's charge after the trip is what W's 0.1 us lets
+through, against C(PG) n UT ln(1.3 / x_trip), about 0.25 pC.
+
+Cc's pre-charge (R21). While K is high, XRC holds REF at VSS (the outputs carry nothing during the
+kick) and XPCa and XPCb, stacked and gated by KB, feed DREF: the follower XMF conducts from DREF
+into the held REF, so the 8 pF of XCC across it charge towards the follower's VGS at a few times its
+current. When K falls, REF is let go with Cc charged and the follower on. Without it the follower
+was off at the release and Cc charged only by the sinks' share of IREF: the outputs lagged by
+some 30 % at 20 us (attempt 3). The stack keeps the pre-charge's leakage into DREF at ff, 70 C under
+0.1 % of IREF.
+
+Why the earlier start-up failed: XSN (on NG) and XSP (on PG) both grew with the core current, with
+no crossing between them, so the release was X's discharge, a timer; a strong injector then drove the
+outputs to 71 x their final value after a 10 us ramp, and PG relaxed with some 9 us (Start-up
+settling, below). The first cuts before that failed too (notes 6 to 8): a detector on NG alone shut
+the injector off too early at typical; an injector pushing NG from VDD latched on, as it raised its
+own detector's pull-down; a PMOS pull-down of PG stopped near |VTP| above VSS and could not start
+the core at ss, 0 C.
 
 ### Mirror array, REF driver and cascode bias
 
@@ -166,7 +203,7 @@ wells and sources switch, never a drain, and no node floats (design review R3). 
 must act at 0.7 V and 0 C is lvt: the inverter, PGB's driver (XBP W/L 40 drops under 2 mV at 1 uA)
 and both pass devices, which pass 0.2 to 0.35 V (note 19). XPD alone is standard-Vt: its gate is
 the pin, at VDD when it acts, and standard-Vt leaks least from REF9 in the low range. RANGE is a
-static CMOS input and must be driven to a rail; PG is not used here.
+static CMOS input and must be driven to a rail.
 
 ### Layout of the mirror array
 
@@ -186,7 +223,14 @@ diode XCR in two outer CB columns; the follower XMF (50 fingers of 4/1) spans th
 island, and the 63 x 63 um MIM XCC (metal 3 = REF, metal 4 = IREF) lies over the REF array. The
 reference leg's nine REF9 bottoms sit beside the array, not around its centre: a gradient across
 the array moves the low range's reference against every output alike (accuracy, not the
-output-to-output match); in the high range the leg is XBL0 alone, at the centre. The placement
+output-to-output match); in the high range the leg is XBL0 alone, at the centre. What that costs,
+estimated from the placement table: the REF9 columns stand at x = 66.2 and 73.4 um and their
+bottoms' centroid near y = 22 um, against the outputs' common centroid at (32.2, 31.8) um, some
+40 um away, mostly in x. A threshold gradient of g mV/mm across the array then shifts nine tenths
+of the low range's reference leg by 0.040 g mV, and every low-range output by 0.9 x 0.040 g / (n UT)
+of its current: 0.11 % for an assumed 1 mV/mm, 0.55 % for 5 mV/mm (n UT = 33 mV at 27 C). The kit
+gives no gradient figure; either is small against the accuracy rows' margins (8 to 9 points). The
+start-up redesign left the array as drawn, so the columns were not moved. The placement
 table is checked by tests/test_layout_placement.py (each output's centroid on the centre within a
 tenth of a pitch, dummies closing every row and column, the islands' device counts against the
 schematic). The drawn array passes both DRC decks and LVS (116 devices, 10 ports), and its
@@ -211,7 +255,7 @@ area and perimeter (.ac at 0.45 V and 0.8 V reverse, tt):
 
 | well | contents | area, perimeter | kit junction | in the top |
 |---|---|---|---|---|
-| NG | the core pair, 9 units of W/L 24/6 (not drawn; estimate) | 2000 um2, 180 um | 0.69 pF | CDNG 0.69 pF |
+| NG | the core pair, 9 units of W/L 24/6, and the start-up's replica XDR, W/L 66/2 (not drawn; estimate) | 2200 um2, 320 um | 0.80 pF | CDNG 0.80 pF |
 | REF | the drawn REF island, 49.5 units and 32 dummies | 4280 um2, 268 um | 1.44 pF | CDREF 0.89 pF |
 | REF9 | the drawn REF9 island, 13 units and a dummy | 757 um2, 131 um | 0.28 pF | CDR9 0.18 pF |
 | deep n-well | the core's (not drawn; estimate) | 2600 um2, 204 um | 0.27 pF | CDNW 0.27 pF |
@@ -679,6 +723,39 @@ with the IREF mirror's systematic error in it. e_j is 0.16 % at 27 C and 2.4 % a
     committed; the model bench in the copy stopped at "no spread record" after printing its rows,
     and the record said exit 1. Fix: the record is committed; a failed run now writes a FAILED
     line into doc/runs/fault_model.txt as well as its exit.
+
+## Start-up redesign
+
+29. **The comparator's resistor broke every run.** The first cut of R' used res_xhigh_po_tc, and
+    netlist/kit_fixes.spice was listed under the start-up's schematic as well as under ptat_core's:
+    ngspice read the subckt twice ("redefinition of .subckt res_xhigh_po_tc, ignored"), numparam
+    then failed ("Formula() error") and all 24 start-up runs stopped (note 2's trap). Fix: R' is
+    res_high_po alone, 318 um for R's 295 kOhm; its TC of +5e-4/K against R's near zero moves the
+    trip point about 2 % over 0 to 70 C.
+30. **lvt PMOS at short L leak tens of nA at ff, 70 C.** A current-mode kick (the replica's excess
+    mirrored by lvt PMOS of L = 0.5 into a diode, then x 25 into the injector) stayed on at
+    fast_hot and held the core at 3.4 x: at VSG = 0 an lvt PMOS of W/L 8.4/0.5 carries 28 nA there,
+    of 0.42/0.5 7 nA, of 8.4/2 1 nA (DC runs at fast_hot). Fix: no mirror from a node that sits
+    near VDD; the comparator drives a two-inverter chain of L = 1 devices, and the pre-charge's
+    PMOS are stacked at L = 2.
+31. **A comparator at a twentieth of the core current ended the kick about 1 us late.** W, with
+    some 20 fF on it, moves at the copy's excess over the replica, a few nA at the crossing, so the
+    injector ran on for about 1 us at 2 to 3 uA and the outputs overshot (attempt 2). Fix: the copy
+    and the replica at full scale, powered only while X is up (XSW), so W moves in about 0.1 us and
+    the comparator costs no current once the start is over.
+32. **The detector bench's first transfer was the kick loop, not the comparator.** With PG and NG
+    set by diode copies carrying x I0, the block's own injector and NG lift moved them, and K
+    settled at 0.48 V (tt) over a range of x. Fix: the diode copies' voltages reach the block
+    through unity buffers; the transfer then crosses once at every corner.
+33. **A boost sink on REF moved the core.** A DT NMOS on NG sinking from REF while X was up (to
+    keep the follower on) drew its body junction's current from NG: the core read 2.3 % high at
+    20 us while it was on, and drifted back as X emptied. A plain device did not help the REF loop.
+    It was dropped; REF is held at VSS during the kick instead (attempt 4).
+34. **The planted faults no longer applied.** The start-up's and ptat_core's patches named lines
+    that the redesign changed, and the faults check failed with "1 out of 1 hunk FAILED". Fix: the
+    start-up fault aims at the new injector (its drain on NG), the ptat_core fault at the new IREF
+    mirror (one unit at the core units' L = 8, IREF 1.2 x), and a third fault plants a slip in the
+    new REF clamp (gated by KB, not K).
 
 ## Start-up settling: attempts so far (row startup_settle, open)
 
