@@ -72,9 +72,9 @@ pending:
 model-spread:
 	@rm -rf build/mismatch_ranges; mkdir -p build doc/runs
 	@t0=$$(date +%s); s=0; \
-	$(SIGNOFF) sim $(CONFIG) accuracy --corner tt --at vdd=0.8 --at temp=27 --samples 100 -j 2 \
+	$(SIGNOFF) sim $(CONFIG) accuracy --corner tt --at vdd=0.8 --at temp=27 --samples 100 -j 6 \
 	  --out build/mismatch_ranges > build/mismatch_ranges.out 2>&1 || s=$$?; \
-	echo "make: command $(SIGNOFF) sim $(CONFIG) accuracy --corner tt --at vdd=0.8 --at temp=27 --samples 100 -j 2" >> build/mismatch_ranges.out; \
+	echo "make: command $(SIGNOFF) sim $(CONFIG) accuracy --corner tt --at vdd=0.8 --at temp=27 --samples 100 -j 6" >> build/mismatch_ranges.out; \
 	echo "make: exit $$s seconds $$(( $$(date +%s) - t0 ))" >> build/mismatch_ranges.out
 	@s=0; $(PYTHON) benches/summarise_runs.py spread --config $(CONFIG) --runs build/mismatch_ranges \
 	  --out build/mismatch_ranges.out --samples 100 --corner tt --point temp=27.0_vdd=0.8 \
@@ -255,7 +255,7 @@ endef
 # never runs it). At each crossing: function (at the crossing's own supply, which also stands for
 # the stretch row's 0.6 V), startup with the 10 us ramp in each range, compliance, stability (both
 # ranges); open_output (one output at 0 V) at the 70 C corners. One signoff sim a run folder,
-# each on one core, two at a time; mismatch rows are left out (--samples 0). A run's output and
+# each on one core, six at a time; mismatch rows are left out (--samples 0). A run's output and
 # exit go to build/crossings/CORNER.RUN.out, its logs under build/crossings/CORNER.RUN/; the
 # summary writes every printed figure, failures too, and the table against the locked limits.
 # It exits non-zero if a run failed to run; a missed row is recorded, not fatal.
@@ -270,7 +270,7 @@ XOUTS    := $(foreach c,$(XCORNERS),$(foreach r,$(XRUNS),build/crossings/$(c).$(
 crossings:
 	@rm -rf build/crossings; mkdir -p build/crossings doc/runs
 	@date +%s > build/crossings/start
-	@$(MAKE) --no-print-directory -k -j2 crossing-runs || true
+	@$(MAKE) --no-print-directory -k -j6 crossing-runs || true
 	@date +%s > build/crossings/end
 	@s=0; $(PYTHON) benches/summarise_runs.py crossings --config $(XCONFIG) \
 	  --limits signoff/biasgen.limits.toml --runs build/crossings \
@@ -299,15 +299,15 @@ build/crossings/%.out:
 	echo "make: exit $$s seconds $$(( $$(date +%s) - t0 ))" >> $@.tmp; mv $@.tmp $@
 
 # ---------------------------------------------------------------- mismatch, 200 samples
-# The row mismatch_lo's bench at tt with 200 fixed-seed samples (seeds 1 to 200), two at a time;
+# The row mismatch_lo's bench at tt with 200 fixed-seed samples (seeds 1 to 200), six at a time;
 # the summary takes pair_dev_pct from each sample's log: sigma, mean, worst pair and its sample.
 # A sample that gives no figure fails the target.
 mismatch-200:
 	@rm -rf build/mismatch_200; mkdir -p build doc/runs
 	@t0=$$(date +%s); s=0; \
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out build/mismatch_200 \
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 200 -j 6 --out build/mismatch_200 \
 	  > build/mismatch_200.out 2>&1 || s=$$?; \
-	echo "make: command $(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 200 -j 2" >> build/mismatch_200.out; \
+	echo "make: command $(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 200 -j 6" >> build/mismatch_200.out; \
 	echo "make: exit $$s seconds $$(( $$(date +%s) - t0 ))" >> build/mismatch_200.out
 	@s=0; $(PYTHON) benches/summarise_runs.py mismatch --config $(CONFIG) --runs build/mismatch_200 \
 	  --out build/mismatch_200.out --samples 200 --corner tt > doc/runs/mismatch_200.txt.new || s=$$?; \

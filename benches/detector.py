@@ -18,12 +18,12 @@ corner (doc/runs/detector.txt). A failed run, a missing device or no crossing ex
 import math
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from measure.bench import command_env, command_fail, logical_lines  # noqa: E402
+from measure.bench import (command_deck, command_env, command_fail,  # noqa: E402
+                           command_workdir, logical_lines)
 from model import blocks  # noqa: E402
 
 N_POINTS = 61               # log steps of x from X_LO to X_HI
@@ -37,20 +37,6 @@ def fail(msg):
 
 def env(name):
     return command_env("detector", name)
-
-
-def run(deck, name, cwd):
-    path = os.path.join(cwd, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    r = subprocess.run(["ngspice", "-b", path], cwd=cwd, capture_output=True, text=True,
-                       timeout=600)
-    with open(os.path.join(cwd, name + ".log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small).*$", r.stdout + r.stderr)
-    if r.returncode != 0 or bad:
-        fail("ngspice %s: %s" % (name, bad.group(0).strip() if bad else "exit %d" % r.returncode))
-    return r.stdout
 
 
 def subckt(text, name):
@@ -98,20 +84,13 @@ def main():
     wdir = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     temp = float(env("SIGNOFF_TEMP"))
-    link = os.path.join(wdir, "netlist")
-    if not os.path.exists(link):
-        os.symlink(os.path.join(ROOT, "netlist"), link)
-    with open(os.path.join(wdir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    command_workdir(wdir, ROOT)
     try:
         with open(netlist) as f:
             cells = f.read()
-        with open(os.path.join(ROOT, "netlist", "biasgen.spice")) as f:
-            probe = blocks.probe_top(f.read())
+        blocks.write_probe_top(wdir, ROOT)
     except (OSError, blocks.BlockRunError) as e:
         fail(str(e))
-    with open(os.path.join(wdir, "biasgen_probe.spice"), "w") as f:
-        f.write(probe)
 
     # 1. the settled core current
     outs = "".join("Co{k} out{k} 0 1p\nRo{k} out{k} c{k} 1k\nVc{k} c{k} 0 0.5\n".format(k=k)
@@ -138,7 +117,7 @@ echo "i0_check = $&i0b"
 .end
 """.format(header=header, cells=netlist, temp=temp, tr=T_RAMP, vdd=vdd, outs=outs,
            te=T_END, ta=T_END - 2e-6, tb=T_END - 12e-6, tc=T_END - 10e-6)
-    run(deck, "core", wdir)
+    command_deck("detector", deck, "core", wdir)
     try:
         got = blocks.read_figures(os.path.join(wdir, "core.log"), ["i0_core", "i0_check"])
     except blocks.BlockRunError as e:
@@ -185,7 +164,7 @@ Eng ngd 0 ng 0 1
            diodes=forced_diodes(cells), i0=i0, loop=loop)
     # both sources carry x I0: the loop alters both
     deck = re.sub(r"alter ix = (\S+)", r"alter ix = \1\nalter ixn = \1", deck)
-    run(deck, "transfer", wdir)
+    command_deck("detector", deck, "transfer", wdir)
     try:
         ks = blocks.read_figures(os.path.join(wdir, "transfer.log"),
                                  ["k_%d" % n for n in range(N_POINTS)])

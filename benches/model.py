@@ -19,7 +19,7 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from measure.bench import command_env, command_fail  # noqa: E402
+from measure.bench import command_env, command_fail, command_workdir  # noqa: E402
 from model import blocks, fit, spread  # noqa: E402
 from model.equations import (M_P, PARAMS, ModelError, check_params, output_current,  # noqa: E402
                              resistance, junction_loss)
@@ -68,20 +68,13 @@ def main():
     if t_opp is None:
         fail("no opposite temperature for a corner at %g C" % temp_c)
 
-    link = os.path.join(wdir, "netlist")
-    if not os.path.exists(link):
-        os.symlink(os.path.join(ROOT, "netlist"), link)
-    with open(os.path.join(wdir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    command_workdir(wdir, ROOT)
     try:
         with open(netlist) as f:
             one, ks, rx, rh = blocks.core_devices(f.read())
-        with open(os.path.join(ROOT, "netlist", "biasgen.spice")) as f:
-            probe = blocks.probe_top(f.read())
+        blocks.write_probe_top(wdir, ROOT)
     except (OSError, blocks.BlockRunError) as e:
         fail(str(e))
-    with open(os.path.join(wdir, "biasgen_probe.spice"), "w") as f:
-        f.write(probe)
 
     labels = ["iref", "ibias"] + ["io%d" % k for k in range(1, 5)]
     jlabels = ["j1"] + ["j2_%d" % k for k in range(len(ks))]

@@ -16,7 +16,7 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from measure import MeasureError  # noqa: E402
-from measure.bench import command_env, command_fail  # noqa: E402
+from measure.bench import command_env, command_fail, command_workdir  # noqa: E402
 from model.equations import ModelError  # noqa: E402
 from model.noise import BAND, SPOTS, estimate  # noqa: E402
 
@@ -59,11 +59,7 @@ def main():
     wdir = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     kinds = netlist_kinds(cells)
-    link = os.path.join(wdir, "netlist")
-    if not os.path.exists(link):
-        os.symlink(os.path.join(ROOT, "netlist"), link)
-    with open(os.path.join(wdir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    command_workdir(wdir, ROOT)
 
     results = {}
     for hi in (0, 1):

@@ -6,7 +6,6 @@ Probes the follower in the netlist that signoff gives (Design notes, Bench harne
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -14,7 +13,8 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from measure import MeasureError  # noqa: E402
-from measure.bench import command_env, command_fail, logical_lines  # noqa: E402
+from measure.bench import (command_deck, command_env, command_fail,  # noqa: E402
+                           command_workdir, logical_lines)
 from measure.iv import NOMINAL, in_range  # noqa: E402
 from measure.loopgain import current_ratio, margin, tian, voltage_ratio  # noqa: E402
 from measure.raw import read_plot  # noqa: E402
@@ -90,17 +90,7 @@ Vc4 c4 0 0.5
 
 
 def run(deck, name, cwd):
-    path = os.path.join(cwd, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    r = subprocess.run(["ngspice", "-b", path], cwd=cwd, capture_output=True, text=True,
-                       timeout=900)
-    with open(os.path.join(cwd, name + ".log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small).*$", r.stdout + r.stderr)
-    if r.returncode != 0 or bad:
-        fail("ngspice %s: %s" % (name, bad.group(0).strip() if bad else "exit %d" % r.returncode))
-    return r.stdout
+    return command_deck("stability", deck, name, cwd, timeout=900)
 
 
 def currents(text, what):
@@ -125,11 +115,7 @@ def main():
         cells, n_follower = insert_probe(f.read())
     with open(os.path.join(wdir, "cells_probe.spice"), "w") as f:
         f.write(cells)
-    link = os.path.join(wdir, "netlist")
-    if not os.path.exists(link):
-        os.symlink(os.path.join(ROOT, "netlist"), link)
-    with open(os.path.join(wdir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    command_workdir(wdir, ROOT)
     base = HARNESS.format(header=header, vdd=vdd, hi=hi)
     prn = "\n".join("let ik%d = -i(vc%d)[length(time)-1]\nprint ik%d" % (k, k, k) for k in range(1, 5))
 

@@ -30,7 +30,7 @@ recorded in doc/runs/. Each result names its run and netlist.
      - high
      - every bias PMOS is pfet_01v8_lvt (netlist/ptat_core.spice)
      - benches/core.sp, ``make review-core`` (doc/runs/core.txt)
-     - schematic, slow_cold, 0.7 V: K side VDS 166 mV, IREF VSD 207 mV (low) and 145 mV (high),
+     - schematic, slow_cold, 0.7 V: K side VDS 138 mV, IREF VSD 207 mV (low) and 145 mV (high),
        against 4 UT = 94 mV: met
    * - R2
      - REF pays the junction current of every bottom on it; an undriven REF would lose 30 to 65 %
@@ -40,8 +40,8 @@ recorded in doc/runs/. Each result names its run and netlist.
        by the row stability (netlist/mirror_array.spice)
      - benches/line_current.sp, ``make review-lines`` (doc/runs/line_current.txt); iout_hi in
        signoff run
-     - schematic, slow_hot, high range: REF's junctions 72.6 % of IREF, all fed by the follower
-       (206 nA); iout_hi 27.1 % worst (slow_cold, extracted array), met
+     - schematic, slow_hot, high range: REF's junctions 71.9 % of IREF, all fed by the follower
+       (206 nA); iout_hi 26.4 % worst (slow_cold, extracted array), met
    * - R3
      - switched-out reference units with floating drains forward-bias their junctions; a drain
        switch carries 9/10 of IREF
@@ -50,7 +50,7 @@ recorded in doc/runs/. Each result names its run and netlist.
        range_sel; drains hard-wired (netlist/range_sel.spice)
      - benches/line_current.sp; function_all in signoff run
      - schematic, slow_hot: REF9 at 210 mV (= REF) in the low range, 4 uV in the high;
-       function_all 27.1 % worst (extracted array), met
+       function_all 26.4 % worst (extracted array), met
    * - R4
      - the cascode bias diodes forward-bias their junctions by all of CB, and one bias size
        cannot hold VDS(bottom) in both ranges
@@ -58,17 +58,17 @@ recorded in doc/runs/. Each result names its run and netlist.
      - a replica stack: a dense DT diode cascode on eight replica bottoms in triode; IBIAS x10
        with RANGE
      - benches/line_current.sp; benches/compliance.sp (signoff run)
-     - schematic: VDS(bottom) 104 to 158 mV over tt, slow_hot, fast_hot and both ranges; CB's
-       junctions take 25.8 % of IBIAS at slow_hot (at most 50 %); compliance 0.45 % worst
+     - schematic: VDS(bottom) 108 to 171 mV over tt, slow_hot, fast_hot and both ranges; CB's
+       junctions take 24.2 % of IBIAS at slow_hot (at most 50 %); compliance 0.45 % worst
        (extracted array), met
    * - R5
      - the DT pair is not free of the slope factor in BSIM4, and pays its own junctions
      - medium
      - lvt pair of 8 + 1 units of one bin; the current centred from simulation
      - benches/core.sp (doc/runs/core.txt); line_current (jng_pct)
-     - schematic: n_eff 1.04 to 1.10 over the corners; the pair's junctions are 4.9 % of the
-       1x side's current at slow_hot, over the 3 % budget: the accuracy rows carry it (iout_lo
-       26.3 %, met)
+     - schematic: n_eff 1.07 to 1.14 over the corners (the pair at IREF since the start-up
+       redesign); the pair's junctions are 4.4 % of the 1x side's current at slow_hot, over the
+       3 % budget: the accuracy rows carry it (iout_lo 25.7 %, met)
    * - R6
      - the start-up budget was computed at nominal current; slow_cold runs at 0.73 x
      - high
@@ -190,9 +190,9 @@ recorded in doc/runs/. Each result names its run and netlist.
        for PG's constant, a thresholded kick, Cc pre-charged; the REF loop itself is unchanged
      - ``make stability-runs`` (doc/runs/stability.txt): the REF loop's UGF and phase margin on
        the extracted array; startup_settle (signoff run)
-     - extracted array: UGF 23.4 to 46.3 kHz, phase margin 60.9 to 65.7 degrees (signoff run:
-       60.9 least); startup_settle 2.89 % worst (slow_hot, high range, 10 us ramp; 20.0 % before
-       the redesign), open
+     - extracted array, signoff run: UGF 23.7 to 45.8 kHz, phase margin 60.9 to 65.7 degrees;
+       startup_settle 3.00 % worst (slow_hot, high range, 10 us ramp; 20.0 % before the
+       redesign), open
    * - R18
      - well capacitance counted twice once the array is extracted
      - medium
@@ -234,11 +234,11 @@ recorded in doc/runs/. Each result names its run and netlist.
      - the start-up bench's vcc_end_mv, vcc_5us_mv and vcc_final_mv, V(DREF) - V(REF) at the
        ramp's end, 5 us later and settled, every corner, both ranges (signoff run)
      - extracted array, 10 us ramp: 5 us after the ramp's end within 3 n UT (92 mV at 0 C) of its
-       settled value in every run (slow_cold 255 against 232 mV, sf_cold 155 against 192 mV);
-       at the ramp's end within it at tt, fast_hot, sf_hot and slow_hot's high range only: at
-       slow_cold (43, 45 mV against 232, 236) and sf_cold (25, 33 against 192, 195) the kick and
-       the pre-charge still run at the ramp's end, and at slow_hot (274, 276 against 167, 191)
-       the core overshoots; budget missed at the ramp's end, met 5 us later
+       settled value in every run (slow_cold 259 against 232 mV, sf_cold 161 against 192 mV);
+       at the ramp's end within it at tt, fast_hot and sf_hot and in slow_hot's high range: at slow_cold
+       (48, 50 mV against 232, 236) and sf_cold (27, 34 against 192, 195) the kick and the
+       pre-charge still run at the ramp's end, and at slow_hot (274, 276 against 167, 191) the
+       core overshoots; budget missed at the ramp's end, met 5 us later
    * - R22
      - the start-up detector had no threshold: its release was X's discharge, a timer
      - high
@@ -256,9 +256,9 @@ recorded in doc/runs/. Each result names its run and netlist.
        PG so that the core does not fall back at the release
      - the start-up bench's i1_peak_over_final (each output's peak after the ramp's end over its
        final value), every corner and crossing (signoff run; ``make crossings``)
-     - extracted array, 10 us ramp: 1.4 to 1.6 x at fast_hot, 1.2 to 1.5 at sf_cold, 2.0 to 3.5 at
-       slow_cold, 2.2 to 2.8 at sf_hot, 4.2 to 5.4 at tt, 6.8 to 9.9 at slow_hot; every 1 ms ramp
-       1.005 to 1.010. The 1.3 x budget is missed at every corner after a 10 us ramp: the core
+     - extracted array, 10 us ramp: 1.4 to 1.6 x at fast_hot, 1.2 to 1.5 at sf_cold, 2.1 to 3.9 at
+       slow_cold, 2.3 to 2.9 at sf_hot, 4.0 to 5.2 at tt, 6.9 to 10.3 at slow_hot; every 1 ms
+       ramp 1.005 to 1.010. The 1.3 x budget is missed at every corner after a 10 us ramp: the core
        runs on past the trip while NG catches up (Design notes, Start-up settling)
    * - R24
      - the plan's 2.5 us for PG had no lever within its allowances
@@ -268,7 +268,7 @@ recorded in doc/runs/. Each result names its run and netlist.
        least 0.7 points
      - the line bench at slow_cold and sf_cold for each PMOS resize (Design notes, Start-up
        settling); iq and line rows (signoff run)
-     - line_hi 4.15 % worst (sf_cold, margin 0.85 points; 4.27 % before), line_lo 4.01 %; iq_lo
-       0.744 uA (0.535 before, allowance 0.75); PG's constant about 5.5 us at slow_cold from the
+     - line_hi 4.15 % worst (sf_cold, margin 0.85 points; 4.27 % before), 3.87 % at slow_cold;
+       line_lo 4.01 %; iq_lo 0.744 uA (0.535 before, allowance 0.75); PG's constant about 5.5 us at slow_cold from the
        core's relaxation, against the budget's 4 us: the 4 us resizes cost line_hi 0.4 to 1.1
        points more than the margin allows

@@ -2,6 +2,8 @@
 and sink currents, and the printing of figures."""
 
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -144,6 +146,37 @@ def command_env(bench, name):
     if v is None or v == "":
         command_fail(bench, "%s is not set (run through signoff)" % name)
     return v
+
+
+def command_workdir(wdir, root):
+    """Prepare a command bench's run folder: netlist/ linked to the project's, so that decks may
+    include netlist/biasgen.spice, and a .spiceinit for one thread and the kit's models."""
+    link = os.path.join(wdir, "netlist")
+    if not os.path.exists(link):
+        os.symlink(os.path.join(root, "netlist"), link)
+    with open(os.path.join(wdir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+
+def command_deck(bench, deck, name, cwd, timeout=600):
+    """Write deck to cwd/name.sp, run it in ngspice batch mode with its log in cwd/name.log, and
+    return its standard output; a non-zero exit, a time-out or a log naming an error, a fatal
+    error, an aborted analysis or a time step too small fails the bench."""
+    path = os.path.join(cwd, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    try:
+        r = subprocess.run(["ngspice", "-b", path], cwd=cwd, capture_output=True, text=True,
+                           timeout=timeout)
+    except subprocess.TimeoutExpired:
+        command_fail(bench, "ngspice %s: timed out after %d s" % (name, timeout))
+    with open(os.path.join(cwd, name + ".log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small).*$", r.stdout + r.stderr)
+    if r.returncode != 0 or bad:
+        command_fail(bench, "ngspice %s: %s" % (name, bad.group(0).strip() if bad
+                                                else "exit %d" % r.returncode))
+    return r.stdout
 
 
 def logical_lines(text):

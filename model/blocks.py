@@ -112,6 +112,15 @@ def probe_top(top_text):
         ".ends biasgen", ".ends biasgen_probe")
 
 
+def write_probe_top(wdir, root):
+    """Write biasgen_probe.spice, the project's top with IREF and IBIAS probed (probe_top), into a
+    run folder; an unreadable top or one without its probe points raises."""
+    with open(os.path.join(root, "netlist", "biasgen.spice")) as f:
+        probe = probe_top(f.read())
+    with open(os.path.join(wdir, "biasgen_probe.spice"), "w") as f:
+        f.write(probe)
+
+
 # ---------------------------------------------------------------- decks
 
 OUTPUTS = "".join(

@@ -104,3 +104,14 @@ def test_core_without_its_diodes_refused():
         detector.forced_diodes(CELLS.replace("XM1 ", "XM9 "))
     with pytest.raises(SystemExit):
         detector.forced_diodes(CELLS.replace("XP2_0", "XP3_0"))
+
+
+def test_deck_runner_returns_output_and_refuses_a_failed_run(tmp_path):
+    from measure.bench import command_deck
+    ok = "* ok\nR1 a 0 1k\nI1 0 a DC 1m\n.control\nop\necho \"va = $&v(a)\"\n.endc\n.end\n"
+    out = command_deck("test", ok, "ok", str(tmp_path))
+    assert "va = 1" in out
+    assert (tmp_path / "ok.log").is_file()
+    bad = "* bad\nR1 a 0 1k\nI1 0 a DC 1m\n.control\nop\nlet x = nosuchvector\n.endc\n.end\n"
+    with pytest.raises(SystemExit):
+        command_deck("test", bad, "bad", str(tmp_path))

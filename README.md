@@ -13,7 +13,8 @@ every whole-generator row simulates Magic's extraction of it, with the core, the
 range selector as schematics. A Python model (model/) predicts each output's current from its
 equations, with parameters fitted per corner from block runs, and agrees with the transistors
 within 0.74 %. The datasheet is doc/datasheet.md, generated from the sign-off run and the model.
-Still open: start-up settling after a 10 us ramp ([What is open](#what-is-open)).
+Still open: start-up settling after a 10 us ramp, 3.00 % against 2 % at its worst run after the
+start-up's redesign ([What is open](#what-is-open)).
 
 ## Block diagram
 
@@ -78,40 +79,46 @@ the row; the margin is against the specification's limit.
 
 | row | limit | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|
-| function_tt: output error from nominal, low, high, low range | <= 35 % | 7.22 % | tt | 27.8 points | met | extracted array |
-| function_all: the same at every corner | <= 35 % | 27.1 % | slow_cold | 7.9 points | met | extracted array |
-| iout_lo: 200 nA, across supply, temperature, corner | <= 35 % | 26.3 % | slow_cold, 0 C, 0.7 V | 8.7 points | met | extracted array |
-| iout_hi: 2 uA, across supply, temperature, corner | <= 35 % | 27.1 % | slow_cold, 0 C, 0.7 V | 7.9 points | met | extracted array |
-| compliance_lo: I(250 mV) against I(0.5 V) | <= 3 % | 0.46 % | slow_hot | 2.5 points | met | extracted array |
+| function_tt: output error from nominal, low, high, low range | <= 35 % | 7.35 % | tt | 27.6 points | met | extracted array |
+| function_all: the same at every corner | <= 35 % | 26.4 % | slow_cold | 8.6 points | met | extracted array |
+| iout_lo: 200 nA, across supply, temperature, corner | <= 35 % | 25.7 % | slow_cold, 0 C, 0.7 V | 9.3 points | met | extracted array |
+| iout_hi: 2 uA, across supply, temperature, corner | <= 35 % | 26.4 % | slow_cold, 0 C, 0.7 V | 8.6 points | met | extracted array |
+| compliance_lo: I(250 mV) against I(0.5 V) | <= 3 % | 0.45 % | slow_hot | 2.6 points | met | extracted array |
 | compliance_hi | <= 3 % | 0.44 % | slow_hot | 2.6 points | met | extracted array |
-| rout_hi at 0.4 V | >= 20 MOhm | 41.1 MOhm | slow_hot | x 2.1 | met | extracted array |
-| mismatch_lo: output pair sigma, 40 samples | <= 2 % | 1.00 % | tt | 1.0 points | met | extracted array |
-| line_lo: 0.7 to 0.9 V | <= 5 % | 3.69 % | sf_cold | 1.3 points | met | extracted array |
-| line_hi | <= 5 % | 4.27 % | slow_cold | 0.73 points | met | extracted array |
-| startup_settle: 20 us after 10 us and 1 ms ramps | <= 2 % | 20.0 % | slow_cold, high, 10 us | -18.0 points | **unmet** (pending) | extracted array |
+| rout_hi at 0.4 V | >= 20 MOhm | 42.3 MOhm | slow_hot | x 2.1 | met | extracted array |
+| mismatch_lo: output pair sigma, 40 samples | <= 2 % | 1.27 % | tt | 0.73 points | met | extracted array |
+| line_lo: 0.7 to 0.9 V | <= 5 % | 4.01 % | sf_cold | 0.99 points | met | extracted array |
+| line_hi | <= 5 % | 4.15 % | sf_cold | 0.85 points | met | extracted array |
+| startup_settle: 20 us after 10 us and 1 ms ramps | <= 2 % | 3.00 % | slow_hot, high, 10 us | -1.0 points | **unmet** (pending) | extracted array |
 | startup_dead: outputs left below 10 % | 0 | 0 | all 24 runs | - | met | extracted array |
-| stability: REF driver loop phase margin | >= 45 deg | 61.0 deg | fast_hot, high | 16.0 deg | met | extracted array |
-| iq_lo: quiescent current, low range, typical | <= 1 uA | 0.535 uA | tt | 0.465 uA | met | extracted array |
-| model_lo: Python model against transistors, low range | <= 3 % | 0.46 % | sf_hot | 2.5 points | met | model against extracted array |
-| model_hi: the same, high range | <= 3 % | 0.74 % | sf_hot | 2.3 points | met | model against extracted array |
+| stability: REF driver loop phase margin | >= 45 deg | 60.9 deg | fast_hot, high | 15.9 deg | met | extracted array |
+| iq_lo: quiescent current, low range, typical | <= 1 uA | 0.744 uA | tt | 0.256 uA | met | extracted array |
+| model_lo: Python model against transistors, low range | <= 3 % | 0.56 % | sf_hot | 2.4 points | met | model against extracted array |
+| model_hi: the same, high range | <= 3 % | 0.75 % | sf_hot | 2.3 points | met | model against extracted array |
 | array_compliance: the array alone, both ranges | <= 3 % | 0.68 % | slow_hot | 2.3 points | met | extracted |
-| vdd_0v6 (stretch): function at 0.6 V | <= 35 % | 12.2 % | tt, 0.6 V | 22.8 points | met | extracted array |
-| rout_lo (stretch) at 0.4 V | >= 200 MOhm | 360 MOhm | slow_hot | x 1.8 | met | extracted array |
-| function_sf (own row): function at sf, 0 and 70 C | <= 35 % | 18.0 % | sf_cold | 17.0 points | met | extracted array |
-| compliance_lo_mismatch (own row), 10 samples | <= 3 % | 0.31 % | tt | 2.7 points | met | extracted array |
-| compliance_hi_mismatch (own row), 10 samples | <= 3 % | 0.19 % | tt | 2.8 points | met | extracted array |
-| rout_hi_mismatch (own row), 10 samples | >= 20 MOhm | 75.6 MOhm | tt | x 3.8 | met | extracted array |
+| vdd_0v6 (stretch): function at 0.6 V | <= 35 % | 12.1 % | tt, 0.6 V | 22.9 points | met | extracted array |
+| rout_lo (stretch) at 0.4 V | >= 200 MOhm | 383 MOhm | slow_hot | x 1.9 | met | extracted array |
+| function_sf (own row): function at sf, 0 and 70 C | <= 35 % | 17.4 % | sf_cold | 17.6 points | met | extracted array |
+| compliance_lo_mismatch (own row), 10 samples | <= 3 % | 0.29 % | tt | 2.7 points | met | extracted array |
+| compliance_hi_mismatch (own row), 10 samples | <= 3 % | 0.17 % | tt | 2.8 points | met | extracted array |
+| rout_hi_mismatch (own row), 10 samples | >= 20 MOhm | 88.9 MOhm | tt | x 4.4 | met | extracted array |
 
-startup_settle per run, 10 us ramp, low / high range: tt 8.6 / 8.6 %, slow_cold 18.4 / 20.0 %,
-slow_hot 15.3 / 15.5 %, fast_hot 4.1 / 4.2 %, sf_cold 19.1 / 19.1 %, sf_hot 9.6 / 9.8 %; every 1 ms
-ramp 0.06 to 0.26 %.
+startup_settle per run, 10 us ramp, low / high range (signoff run, extracted array): tt 1.39 /
+1.53 %, slow_cold 0.36 / 0.26 %, slow_hot 2.50 / 3.00 %, fast_hot 0.61 / 0.48 %, sf_cold 2.49 /
+0.83 %, sf_hot 1.10 / 1.22 %; every 1 ms ramp 0.006 to 0.044 %; before the start-up redesign 4.1
+to 20.0 % after a 10 us ramp. The start-up bench also prints each output's peak after the ramp's
+end over its final value (1.2 to 1.6 at sf_cold and fast_hot, up to 10.3 at slow_hot) and the REF
+driver's V(DREF) - V(REF) at the ramp's end and 5 us later (Design notes, Start-up settling).
+The start-up's comparator ends the kick at 0.71 (tt), 0.76 (slow_cold), 0.79 (slow_hot), 0.66
+(fast_hot), 0.82 (sf_cold) and 0.82 (sf_hot) of the settled core current, crossing once from 0.05
+to 5 x (`make detector`, doc/runs/detector.txt, schematic start-up with the extracted array).
 
-At typical (function bench, tt, extracted array): each output 186.2 nA in the low range and
-1855.6 nA in the high range (0.93 x nominal, by design, to centre the corners). Quiescent current
-0.535 uA.
+At typical (function bench, tt, extracted array): each output 185.7 nA in the low range and
+1853.0 nA in the high range (0.93 x nominal, by design, to centre the corners). Quiescent current
+0.744 uA (the core now runs at IREF: 0.535 uA before the start-up redesign).
 
 Range change (function bench, every corner of the sign-off, extracted array): the outputs settle
-within 2 % of their new value 8.5 to 15.3 us after a rising RANGE edge and 10.1 to 16.4 us after a
+within 2 % of their new value 8.5 to 15.3 us after a rising RANGE edge and 10.3 to 16.4 us after a
 falling one (slow_cold the slowest), against phases of 70 to 90 us and the architecture's 50 us
 budget. At the crossings the slowest is ff with high resistors at 0 C, 15.6 / 15.9 us.
 
@@ -126,8 +133,8 @@ array), each output: low range 0.75 pA/rtHz at 1 kHz, 1.60 at 10 Hz, 179 pA rms 
 notes, Output noise).
 Model (model bench in the sign-off run, each corner; Design notes, Model): against whole-generator
 runs at 0.75 V with outputs at 0.3 V at the corner's temperature and at the far end of 0 to 70 C,
-and at 35 C with outputs at 0.7 V, the worst error over the four outputs is 0.10 to 0.46 % (low
-range) and 0.10 to 0.74 % (high) over the six corners. With the spread of `make model-spread`
+and at 35 C with outputs at 0.7 V, the worst error over the four outputs is 0.16 to 0.56 % (low
+range) and 0.17 to 0.75 % (high) over the six corners. With the spread of `make model-spread`
 (100 samples at tt, both ranges: sigma of a chip's mean 1.47 % low and 2.46 % high, output to
 output 0.85 % and 0.75 %), the model's yield against the 35 % window over 0.7 to 0.9 V and 0 to
 70 C is 100 % to five digits at every corner, 99.997 % at the least (fast_hot, high range); the
@@ -168,7 +175,8 @@ fault). CI runs both whole, then the tests, then prints `signoff/pending` (`.ci/
 Records that CI does not make, each written to doc/runs/ with its failures:
 `make review` (design review R1 to R5, R14, on the schematic netlists), `make crossings` (each
 block's shortest bench at eleven crossings, R10, R12, R15), `make mismatch-200`, `make well-caps`
-(R18), `make stability-runs` (R17), `make noise` (output current noise at tt, both ranges, an
+(R18), `make stability-runs` (R17), `make detector` (the start-up comparator's DC transfer
+against a forced core current at every corner, R22), `make noise` (output current noise at tt, both ranges, an
 estimate from `.noise`), `make startup-curve` (the datasheet's start-up curve: the
 whole generator at tt from a 10 us and a 1 ms supply ramp, doc/runs/startup_curve.txt and
 doc/plots/startup_tt.png), `make model-spread` (the model's mismatch spread, both ranges,
@@ -209,9 +217,10 @@ Wall time of `signoff sim` of one run of each bench at tt (this machine, one thr
 array), and the number of runs that one `signoff run signoff/biasgen.toml` makes of it (design
 review R11). `signoff run signoff/mirror_array.toml` adds DRC, LVS, extraction, four runs of the
 array bench and its layout fault. Planted faults (tests/faults/): the start-up injector's drain
-on NG (caught by startup_dead), the IREF mirror of ptat_core one unit short (caught by iout_lo;
-it moves the model's fitted n_0 by -24.8 % at slow_cold, doc/runs/fault_model.txt) and, in the
-array's configuration, the REF9 island merged into REF in the layout script (caught by LVS).
+on NG and the start-up's REF clamp gated by the inverted kick signal (both caught by
+startup_dead), one IREF mirror unit of ptat_core at the core units' length (caught by iout_lo; it
+moves the model's fitted n_0, doc/runs/fault_model.txt) and, in the array's configuration, the
+REF9 island merged into REF in the layout script (caught by LVS).
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
 the tests) took 5 min 35 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
 took 6 min 24 s (its spec 301 s, its two planted faults 82 s), and `signoff run
@@ -242,6 +251,7 @@ model/     the Python model: equations.py, blocks.py (its block runs' decks and 
            spread.py (mismatch and yield), records.py, noise.py (the .noise estimate), params/
            (each corner's fitted parameters, generated by make model-params)
 benches/   one ngspice deck a bench; stability.py (loop probe); model.py (the model bench);
+           detector.py (the start-up comparator's DC transfer);
            noise.py (the .noise estimate); crossings.toml (the crossings,
            outside signoff/); summarise_runs.py (records of make crossings and mismatch-200);
            startup_curve.py (record and curve of make startup-curve);
@@ -258,8 +268,10 @@ tests/     pytest tests; cases/ (inputs written here); faults/ (planted faults)
 
 ## What is open
 
-Everything not yet met stands in `signoff/pending`, which CI prints: startup_settle, unmet after
-a 10 us ramp at every corner (every 1 ms ramp meets it; Design notes, Start-up settling), to be
-met by a redesign of the start-up and the REF driver together. The core, the start-up and the
-range selector are not drawn: they are simulated as schematics with estimated wire loads and
-well junctions.
+Everything not yet met stands in `signoff/pending`, which CI prints: startup_settle, unmet at 3.00 %
+(slow_hot, high range, 10 us ramp) and 2.50 % and 2.49 % in two more of the 24 runs after the
+start-up's redesign (every 1 ms ramp meets it; Design notes, Start-up settling, with the chain's
+budget, seven recorded attempts and what is left: PG's constant bounded by line_hi's margin, the
+core's overshoot at slow_hot, and the REF loop of the drawn array, whose Cc the redesign left
+unchanged). The core, the start-up and the range selector are not drawn: they are simulated as
+schematics with estimated wire loads and well junctions.

@@ -127,17 +127,17 @@ The kick (R23). While K is high:
   some 3 us;
 - XIN (PMOS, W/L 0.42/8, gate KB) lifts NG with it. NG follows PG only through the 1x side's own
   current, 1 to 4 us late at a few nA, so that a kick on PG alone left NG behind: the core then fell
-  back from 1.1 to 0.7 of its current at the release (attempt 5).
+  back from 1.1 to 0.7 of its current at the release (Start-up settling, attempt 5).
 Both stop when K falls at the threshold, so the kick's charge after the trip is what W's 0.1 us lets
 through, against C(PG) n UT ln(1.3 / x_trip), about 0.25 pC.
 
 Cc's pre-charge (R21). While K is high, XRC holds REF at VSS (the outputs carry nothing during the
-kick) and XPCa and XPCb, stacked and gated by KB, feed DREF: the follower XMF conducts from DREF
-into the held REF, so the 8 pF of XCC across it charge towards the follower's VGS at a few times its
-current. When K falls, REF is let go with Cc charged and the follower on. Without it the follower
-was off at the release and Cc charged only by the sinks' share of IREF: the outputs lagged by
-some 30 % at 20 us (attempt 3). The stack keeps the pre-charge's leakage into DREF at ff, 70 C under
-0.1 % of IREF.
+kick) and XPCa and XPCb, stacked and gated by KB, feed DREF: the follower XMF, its gate on DREF,
+conducts into the held REF, so the 8 pF of XCC across it charge towards the follower's VGS at a few
+times its current. When K falls, REF is let go with Cc charged and the follower on. Without it the
+follower was off at the release and Cc charged only by the sinks' share of IREF: the outputs lagged
+by some 30 % at 20 us (Start-up settling, attempt 3). The stack keeps the pre-charge's leakage into
+DREF at ff, 70 C under 0.1 % of IREF.
 
 Why the earlier start-up failed: XSN (on NG) and XSP (on PG) both grew with the core current, with
 no crossing between them, so the release was X's discharge, a timer; a strong injector then drove the
@@ -188,8 +188,9 @@ With 8 pF the damping is near 0.8 in the high range at typical.
 
 Cascode bias. XCR, a DT diode cascode at a high current density (W/L 0.28), sits on eight replica
 bottoms in the REF well; its drain and gate are the IBIAS port, the cascodes' gate line CB. IBIAS is
-3.2 to 4.1 units' current over corners (line_current bench), about half what the eight bottoms can
-carry (note 15), so they sit in triode near UT ln 2. At about 3.8 units XCR runs at some 50 times an
+2.6 to 4.4 units' current over tt, slow_hot and fast_hot (line_current bench, doc/runs/line_current.txt;
+3.2 to 4.1 before the core's PMOS resize), about half what the eight bottoms can carry (note 15), so
+they sit in triode near UT ln 2. At about 3.8 units XCR runs at some 50 times an
 output cascode's current density, about 4.5 UT more VGS, and that density ratio sets the output
 bottoms' VDS, not a match of IBIAS against IREF (second review of the plan, case 1).
 
@@ -740,7 +741,7 @@ with the IREF mirror's systematic error in it. e_j is 0.16 % at 27 C and 2.4 % a
     PMOS are stacked at L = 2.
 31. **A comparator at a twentieth of the core current ended the kick about 1 us late.** W, with
     some 20 fF on it, moves at the copy's excess over the replica, a few nA at the crossing, so the
-    injector ran on for about 1 us at 2 to 3 uA and the outputs overshot (attempt 2). Fix: the copy
+    injector ran on for about 1 us at 2 to 3 uA and the outputs overshot (Start-up settling, attempt 2). Fix: the copy
     and the replica at full scale, powered only while X is up (XSW), so W moves in about 0.1 us and
     the comparator costs no current once the start is over.
 32. **The detector bench's first transfer was the kick loop, not the comparator.** With PG and NG
@@ -750,19 +751,200 @@ with the IREF mirror's systematic error in it. e_j is 0.16 % at 27 C and 2.4 % a
 33. **A boost sink on REF moved the core.** A DT NMOS on NG sinking from REF while X was up (to
     keep the follower on) drew its body junction's current from NG: the core read 2.3 % high at
     20 us while it was on, and drifted back as X emptied. A plain device did not help the REF loop.
-    It was dropped; REF is held at VSS during the kick instead (attempt 4).
+    It was dropped; REF is held at VSS during the kick instead (Start-up settling, attempt 4).
 34. **The planted faults no longer applied.** The start-up's and ptat_core's patches named lines
     that the redesign changed, and the faults check failed with "1 out of 1 hunk FAILED". Fix: the
     start-up fault aims at the new injector (its drain on NG), the ptat_core fault at the new IREF
     mirror (one unit at the core units' L = 8, IREF 1.2 x), and a third fault plants a slip in the
     new REF clamp (gated by KB, not K).
 
-## Start-up settling: attempts so far (row startup_settle, open)
+## Start-up settling (row startup_settle, open)
 
-The row asks every output within 2 % of its final value 20 us after the supply ramp ends. The
-start-up itself works at every corner, both ramps and both ranges (no dead output anywhere), and
-every 1 ms ramp meets the row; every 10 us ramp misses it. Direct ngspice runs of the whole
-generator's schematic, low range, 10 us ramp, output at 30 us against its value at 100 us:
+The row asks every output within 2 % of its final value 20 us after the supply ramp ends, after
+10 us and 1 ms ramps, in both ranges. Before the redesign every 10 us ramp missed it (4.1 to 20.0 %
+over the six corners, 20.0 % at slow_cold; five attempts that retuned the first start-up, kept
+below) and every 1 ms ramp met it. Read from those netlists at slow_cold, low range, 10 us ramp: X
+followed the ramp to 0.68 V, the injector fired in the ramp's last microsecond and pulled PG to
+22 mV, the outputs reached 71 x their final current, the REF loop rang for 10 us, and PG then
+relaxed with about 9 us.
+
+### The chain's budget (design review R17, R21 to R24)
+
+From the end of a 10 us ramp the chain has 20 us; the aim is 1 % at the worst corner. Each stage at
+slow_cold (ss, res high, 0.7 V, 0 C) and sf_cold (sf, 0.7 V, 0 C), as planned and as built:
+
+| stage | capacitance | current | constant or figure, slow_cold / sf_cold | budget | as built (signoff run, extracted array) |
+|---|---|---|---|---|---|
+| core at the ramp's end | | | | within 30 % of final | the kick still runs at the ramp's end at both cold corners; the core reaches its threshold 1 to 3 us later |
+| PG's closed-loop constant, C(PG) n UT / ((1 - T) I) | about 18 pF (4752 um2 of PMOS gate; 13 pF for 4000 um2 read from the first core's relaxation) | a side's current: 148 / 166 nA | 5.5 / 4.9 us (n UT 30.6 mV, 1 - T = 0.675) | <= 4 us | 5.5 us: the resizes that reach 4 us cost line_hi its margin (the PMOS resize's records, below) |
+| the detector's trip | | the copy: a full side | x_trip 0.76 / 0.82 of the settled core current | once, at 0.6 to 0.85 | one crossing at every corner, 0.66 to 0.82 (make detector) |
+| the kick's charge after the trip, C(PG) n UT ln(1.3 / x_trip) | 18 pF | about 2.6 uA (injector at slow_cold) | 0.30 / 0.25 pC: W must swing within 0.1 us | no output over 1.3 x after the ramp's end | 2.1 to 3.9 x at slow_cold, 1.2 to 1.5 x at sf_cold, up to 10.3 x at slow_hot: the core runs on past the trip while NG catches up |
+| Cc's charge, V(DREF) - V(REF) | Cc 8 pF (the array's XCC), REF 2.5 pF | the follower's, through XRC while K is high | settled 232 / 192 mV | within 3 n UT (92 / 92 mV) of settled at the ramp's end | 48 / 27 mV at the ramp's end (the pre-charge still runs), within budget 5 us later (259 / 161 mV) |
+| the REF loop | Cc 8 pF, REF 2.5 pF, DREF 0.3 pF | leg IREF, follower 70 to 95 nA | UGF 23 to 46 kHz, about 5 us | UGF >= 80 kHz, margin >= 55 deg | unchanged: the array is not redrawn (margin 60.9 deg least) |
+| the chain | | | | <= 1 % at the ramp's end + 20 us, every corner, both ranges | 0.26 to 3.00 %, three of the 12 10 us runs over 2 % |
+
+What may be spent, as built: iq_lo 0.744 uA (allowance 0.75, 0.535 before); line_hi 4.15 % (margin
+0.85 points, at least 0.7); mismatch_lo 1.27 % (margin 0.73 points, 1.0 before) and the accuracy
+rows' margins within 0.8 points of before (iout_lo 25.7 %, iout_hi 26.4 %, function_all 26.4 %); the
+1 ms ramp and startup_dead met everywhere; the range change (function bench): a RANGE edge settles in 8.5 to 15.3 us (rising) and 10.3 to 16.4 us (falling) over the six corners, within 20 us.
+
+### The PMOS resize's records (line_hi at slow_cold before any start-up attempt)
+
+The line bench at slow_cold and sf_cold (the two worst), high / low range, direct ngspice runs of the
+whole generator with the sign-off's kit sections and the extracted array, with the first start-up:
+
+| PMOS units (core side ; IREF) | core current | line_hi slow_cold | line_hi sf_cold | line_lo sf_cold | PG area | iq_lo |
+|---|---|---|---|---|---|---|
+| 2 x 50/8 + 50/2 ; 4 x 50/8 + 50/2 (before) | IREF / 2 | 4.27 % | 3.89 % | 3.69 % | 4000 um2 | 0.535 uA |
+| 2 x 50/8 + 50/2 ; 2 x 50/8 + 50/2 | IREF | 4.55 % | 4.96 % | 4.76 % | 3000 um2 | 0.766 uA |
+| 2 x 50/L + 50/L' , L = 4 or 6, L' = 2 to 4, W 50 or 70 (twelve runs) | IREF | 5.28 to 7.15 % | 4.70 to 6.24 % | | 1800 to 4200 um2 | not run |
+| 2 x 50/8 + 50/2 ; 2 x 70/12 + 70/2 | IREF | 3.96 % | 4.57 % | 4.43 % | 3960 um2 | not run |
+| 2 x 70/8 + 70/2 ; 2 x 84/10 + 84/2 | IREF | 4.05 % | 4.05 % | 3.89 % | 4816 um2 | not run |
+| 2 x 70/8 + 70/2 ; 2 x 98/12 + 98/2 | IREF | 3.82 % | 3.90 % | 3.77 % | 5544 um2 | not run |
+| **2 x 60/8 + 60/2 ; 2 x 84/12 + 84/2 (built)** | IREF | 3.88 % | 4.15 % | 4.02 % | 4752 um2 | 0.743 uA |
+
+The shortest L that keeps line_hi at least 0.7 points from 5 % at both corners is 8 for the core's
+units and 12 for IREF's; at 4000 um2 or less PG's constant reaches 4 us, and line_hi then reads 4.57
+to 4.96 %. The built resize brings PG's constant to 0.6 of the first core's (C 1.19 x, current 2 x).
+
+### Attempts
+
+Each attempt: settle_pct after a 10 us ramp, the peak after the ramp's end over the final value
+(output 1), V(DREF) - V(REF) at the ramp's end (settled value in brackets), the worst 1 ms ramp and
+any dead output, at the six corners of the sign-off. Attempts 1 to 6: direct ngspice runs of the
+whole generator with the sign-off's kit sections and the extracted array (the same start-up bench);
+the built one: the signoff run. line_hi at slow_cold is the resize's 3.88 % in every attempt (no
+start-up device is on the line's path); iq_lo as given.
+
+**Attempt 1: the PMOS resize with the first start-up** (iq_lo 0.743 uA). PG relaxes twice as fast;
+the kick's overshoot (57 x at slow_cold) and its tail still miss by 5 % at the cold corners.
+
+| corner | settle, 10 us, low / high (%) | peak over final, low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | settle, 1 ms, worst (%) | dead outputs |
+|---|---|---|---|---|---|
+| tt | 1.61 / 1.59 | 4.4 / 5.2 | 207 / 229 (189 / 194) | 0.01 | none |
+| slow_cold | 5.35 / 5.58 | 57.3 / 10.1 | 111 / 107 (232 / 236) | 0.04 | none |
+| slow_hot | 4.04 / 4.15 | 9.9 / 4.7 | 138 / 160 (167 / 191) | 0.03 | none |
+| fast_hot | 0.62 / 0.59 | 1.9 / 1.9 | 87 / 152 (133 / 148) | 0.01 | none |
+| sf_cold | 5.33 / 5.21 | 7.2 / 5.8 | 94 / 112 (192 / 195) | 0.04 | none |
+| sf_hot | 2.06 / 2.11 | 4.9 / 3.6 | 96 / 139 (122 / 137) | 0.01 | none |
+
+
+**Attempt 2: a thresholded comparator at a twentieth** (iq_lo 0.751 uA): a degenerated DT replica
+on NG against a PMOS copy of a twentieth of a side on node W, a PMOS diode on W against a stuck W,
+an inverter to the injector, the first X as a seed pulling W low. The seed, strong at fast corners,
+held the kick on until X emptied (a timer again), and W moved at a few nA (note 31).
+
+| corner | settle, 10 us, low / high (%) | peak over final, low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | settle, 1 ms, worst (%) | dead outputs |
+|---|---|---|---|---|---|
+| tt | 2.07 / 2.03 | 9.7 / 7.5 | 146 / 187 (189 / 194) | 0.01 | none |
+| slow_cold | 0.63 / 8.46 | 16.0 / 4.9 | 12 / 11 (232 / 236) | 0.04 | none |
+| slow_hot | 3.40 / 4.82 | 3.2 / 1.9 | 1 / 8 (167 / 191) | 0.03 | none |
+| fast_hot | 0.68 / 0.65 | 1.9 / 1.9 | 86 / 151 (133 / 148) | 0.01 | none |
+| sf_cold | 7.21 / 7.13 | 4.4 / 4.1 | 4 / 10 (192 / 195) | 0.04 | none |
+| sf_hot | 2.27 / 2.31 | 4.1 / 3.1 | 46 / 78 (122 / 137) | 0.01 | none |
+
+
+**Attempt 3: the comparator at full scale, powered from X** (iq_lo 0.743 uA): a copy of a whole
+side against the replica, switched on by X, and a weak lvt seed on W; the kick ends within about
+0.1 us of the crossing and the outputs overshoot little, but they lag: the REF loop starts with Cc
+empty and the follower off (R21), 29 % low at 20 us at slow_cold.
+
+| corner | settle, 10 us, low / high (%) | peak over final, low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | settle, 1 ms, worst (%) | dead outputs |
+|---|---|---|---|---|---|
+| tt | 20.09 / 2.86 | 1.5 / 1.0 | 30 / 49 (189 / 194) | 0.02 | none |
+| slow_cold | 29.16 / 29.73 | 1.1 / 1.0 | 12 / 11 (232 / 236) | 0.04 | none |
+| slow_hot | 24.13 / 1.79 | 1.0 / 1.0 | 1 / 8 (167 / 191) | 0.03 | none |
+| fast_hot | 0.52 / 0.14 | 1.1 / 1.0 | 13 / 69 (133 / 148) | 0.01 | none |
+| sf_cold | 23.10 / 7.94 | 1.3 / 1.0 | 4 / 9 (192 / 195) | 0.04 | none |
+| sf_hot | 7.96 / 0.67 | 1.0 / 1.0 | 0 / 25 (122 / 137) | 0.01 | none |
+
+
+**Attempt 4: Cc pre-charged** (iq_lo 0.743 uA): REF held at VSS and DREF fed while the kick runs,
+with a weak lvt seed on W. The seed, with X still up, pulled W low again after the release: a second
+kick at slow_cold.
+
+| corner | settle, 10 us, low / high (%) | peak over final, low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | settle, 1 ms, worst (%) | dead outputs |
+|---|---|---|---|---|---|
+| tt | 1.19 / 1.23 | 3.4 / 4.5 | 179 / 168 (189 / 194) | 0.02 | none |
+| slow_cold | 0.51 / 4.35 | 15.6 / 10.2 | 113 / 114 (232 / 236) | 0.04 | none |
+| slow_hot | 1.00 / 1.94 | 5.1 / 6.2 | 401 / 400 (167 / 191) | 0.03 | none |
+| fast_hot | 0.43 / 0.21 | 1.5 / 1.3 | 63 / 103 (133 / 148) | 0.01 | none |
+| sf_cold | 3.49 / 3.26 | 3.8 / 3.7 | 59 / 64 (192 / 195) | 0.04 | none |
+| sf_hot | 0.55 / 0.65 | 4.6 / 4.2 | 231 / 234 (122 / 137) | 0.01 | none |
+
+
+**Attempt 5: no seed, replica W/L 22** (iq_lo 0.744 uA): the comparator needs no seed (a dead core
+reads as below the threshold, the replica being K' times the copy at low current). At slow_cold the
+core fell back from 1.1 to 0.7 of its current after the release: NG, fed only by the 1x side's
+current, lagged PG by 1 to 4 us, so the K side could not hold PG.
+
+| corner | settle, 10 us, low / high (%) | peak over final, low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | settle, 1 ms, worst (%) | dead outputs |
+|---|---|---|---|---|---|
+| tt | 0.57 / 0.83 | 4.9 / 5.4 | 191 / 196 (189 / 194) | 0.02 | none |
+| slow_cold | 4.38 / 1.60 | 2.1 / 1.6 | 52 / 54 (232 / 236) | 0.04 | none |
+| slow_hot | 0.24 / 1.53 | 6.5 / 5.4 | 282 / 284 (167 / 191) | 0.03 | none |
+| fast_hot | 0.41 / 0.17 | 1.4 / 1.3 | 63 / 101 (133 / 148) | 0.01 | none |
+| sf_cold | 3.09 / 1.66 | 1.1 / 1.3 | 31 / 37 (192 / 195) | 0.04 | none |
+| sf_hot | 0.28 / 0.43 | 1.6 / 2.0 | 132 / 157 (122 / 137) | 0.01 | none |
+
+
+**Attempt 6: NG lifted with PG** (iq_lo 0.744 uA): XIN (PMOS, gate KB) lifts NG during the kick.
+The fall-back is gone at slow_cold; the worst runs are slow_hot (overshoot) and sf_cold (Cc's
+pre-charge too weak there to hold DREF up while REF is held).
+
+| corner | settle, 10 us, low / high (%) | peak over final, low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | settle, 1 ms, worst (%) | dead outputs |
+|---|---|---|---|---|---|
+| tt | 1.17 / 1.33 | 4.1 / 5.1 | 183 / 188 (189 / 194) | 0.02 | none |
+| slow_cold | 1.75 / 0.65 | 2.7 / 1.8 | 52 / 54 (232 / 236) | 0.04 | none |
+| slow_hot | 1.77 / 2.49 | 8.1 / 6.1 | 282 / 284 (167 / 191) | 0.03 | none |
+| fast_hot | 0.56 / 0.40 | 1.6 / 1.4 | 69 / 113 (133 / 148) | 0.01 | none |
+| sf_cold | 2.94 / 1.41 | 1.1 / 1.3 | 31 / 37 (192 / 195) | 0.04 | none |
+| sf_hot | 0.54 / 0.66 | 1.8 / 2.1 | 135 / 160 (122 / 137) | 0.01 | none |
+
+
+**Built: replica W/L 33 (trip 0.66 to 0.82, inside R22's window), XIN at L = 8, XRC W 16, and the
+NG well's estimate raised from 0.69 to 0.80 pF for the replica's island** (signoff run: iq_lo
+0.744 uA, line_hi 3.87 % at slow_cold and 4.15 % at sf_cold):
+
+| corner | settle, 10 us, low / high (%) | peak over final, low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | settle, 1 ms, worst (%) | dead outputs |
+|---|---|---|---|---|---|
+| tt | 1.39 / 1.53 | 4.0 / 5.2 | 182 / 182 (189 / 194) | 0.02 | none |
+| slow_cold | 0.36 / 0.26 | 3.9 / 2.1 | 48 / 50 (232 / 236) | 0.04 | none |
+| slow_hot | 2.50 / 3.00 | 10.3 / 6.9 | 274 / 276 (167 / 191) | 0.03 | none |
+| fast_hot | 0.61 / 0.48 | 1.6 / 1.4 | 71 / 115 (133 / 148) | 0.01 | none |
+| sf_cold | 2.49 / 0.83 | 1.2 / 1.5 | 27 / 34 (192 / 195) | 0.04 | none |
+| sf_hot | 1.10 / 1.22 | 2.3 / 2.9 | 150 / 177 (123 / 137) | 0.01 | none |
+
+
+Side runs that did not become attempts (same harness, each at the six corners, 10 us ramp): the
+array's XCC from DREF to VDD in place of across the follower (DREF the dominant pole, in the
+extracted netlist only): DREF fell to 0.40 V and came back at IREF's rate, 44 % at slow_cold; XCC of
+2 or 4 pF across the follower (extracted netlist edited): the low range rang at slow_cold, 29 to 33
+%; a sink on REF that keeps the follower biased while X is up, in place of the clamp: 20 to 41 %
+(note 33); a kick proportional to the replica's excess (current mode): latched at fast_hot (note 30).
+
+### Where the row stands, and what is left
+
+The built circuit misses the row in three of the 24 runs (signoff run): slow_hot, high range, 3.00 %
+and low range 2.50 %, and sf_cold, low range, 2.49 %; every other 10 us run reads 0.26 to 1.53 % and
+every 1 ms ramp 0.006 to 0.04 %, with no dead output (20.0 % worst before the redesign). What the
+budget shows:
+- PG's constant is 5.5 us at slow_cold, not 4 us: the area that PG's speed wants costs line_hi the
+  margin the specification's allowance keeps (resize table).
+- At slow_hot the kick ends at the threshold, but the core is already past it: NG, lifted by XIN,
+  leads the 1x side's current at hot, and the outputs peak at 7 to 10 x after the ramp's end. A lift that scales with
+  the injector across corners would need a mirror of it, which at hot leaks (note 30).
+- At sf_cold the pre-charge (two stacked PMOS at L = 2, weakest at sf) cannot hold DREF up against
+  REF's clamp: Cc holds 27 mV at the ramp's end and the REF loop, at 24 to 46 kHz with 8 pF, makes
+  up the rest only by 20 us to 2.5 %. A stronger pre-charge overshoots at slow_cold (10 to 13 %).
+The next step is in the drawn array: a REF driver whose loop does not depend on Cc's charge (a
+follower with more current or a smaller Cc with its margin shown), and after it PG's area with a line
+fix that does not cost area (a cascode for IREF, not length).
+
+### The first start-up's attempts (before the redesign)
+
+Direct ngspice runs of the whole generator's schematic, low range, 10 us ramp, output at 30 us
+against its value at 100 us:
 
 | attempt | change | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -772,27 +954,6 @@ generator's schematic, low range, 10 us ramp, output at 30 us against its value 
 | 4 | as 3, XSP 1/8, XSN 16/1 | 0.9 % | 3.6 % | 78 % (kick ends early) | 14 % |
 | 5 | as 3, XSP 0.5/8, XSN 8/1, injector 2/1 | 1.7 % | 11.9 % | 3.9 % | 1.1 % |
 
-Cause: after the kick the core relaxes to its operating point with a time constant near 7 us at
-typical (C(PG) / gm, with about 4000 um2 of PMOS gate on PG and some 90 nA a side); the tail,
-not the kick, misses the 20 us. Halving the mirror's gate area halves the time constant
-(attempt 3), but the comparator then latches at slow, cold: the injector pulls PG far enough
-down that the PMOS copy XSP enters strong inversion, and the plain NMOS on NG cannot outrun it.
-A stronger XSN ends the kick too early at slow_hot. What is left to try: a kick limited in
-current (so that XSP stays in weak inversion), or a start-up that releases on the core's VR
-rather than on a current ratio; the line budget sets how small the mirror may be (the
-half-width mirror gives 5.9 % line at slow_cold against 4.0 %).
-
-
-Where the row stands now, on the extracted array (signoff run; settle_pct after a 10 us ramp,
-low / high range; every 1 ms ramp meets the row, 0.26 % worst):
-
-| corner | tt | slow_cold | slow_hot | fast_hot | sf_cold | sf_hot |
-|---|---|---|---|---|---|---|
-| 10 us ramp | 8.6 / 8.6 % | 18.4 / 20.0 % | 15.3 / 15.5 % | 4.1 / 4.2 % | 19.1 / 19.1 % | 9.6 / 9.8 % |
-
-The crossings read 4.9 to 19.1 % (make crossings, doc/runs/crossings.txt). Two changes since the
-attempts above moved the row: the NG well at its true size (note 22), which slowed the start and
-released the kick early at hot crossings until XCN split the ramp's coupling (note 24); and the
-extracted array, whose REF loop runs at 23 to 46 kHz (doc/runs/stability.txt), about a 5 us time
-constant at typical against the 2.5 us that the chain's budget gives it at slow_cold (design review
-R17).
+On the extracted array (signoff run) that start-up read, low / high range after a 10 us ramp: tt
+8.6 / 8.6 %, slow_cold 18.4 / 20.0 %, slow_hot 15.3 / 15.5 %, fast_hot 4.1 / 4.2 %, sf_cold 19.1 /
+19.1 %, sf_hot 9.6 / 9.8 %.
