@@ -25,7 +25,7 @@
 #                     in model/params/CORNER.json (generated) for python3 -m model and the datasheet
 #   make model-records the model's accuracy grid with mismatch and its yield against temperature,
 #                     every corner, recorded in doc/runs/model_grid.txt
-#   make fault-model  the planted fault ptat_iref_unit_long against the clean circuit: the model
+#   make fault-model  the planted fault ptat_iref_unit_narrow against the clean circuit: the model
 #                     bench at slow_cold on both, recorded in doc/runs/fault_model.txt
 #   make detector     the start-up comparator's DC transfer against a forced core current at every
 #                     corner (design review R22): doc/runs/detector.txt
@@ -91,8 +91,8 @@ model-records:
 	$(PYTHON) -m model records --out doc/runs/model_grid.txt
 
 # the model figure that the planted circuit fault moves: the model bench at slow_cold on the
-# committed sources and on a copy with tests/faults/ptat_iref_unit_long.patch applied
-FAULT := ptat_iref_unit_long
+# committed sources and on a copy with tests/faults/ptat_iref_unit_narrow.patch applied
+FAULT := ptat_iref_unit_narrow
 fault-model:
 	@rm -rf build/fault_model; mkdir -p build/fault_model doc/runs
 	@git archive HEAD | tar -x -C build/fault_model

@@ -82,6 +82,13 @@ class Failed(Exception):
     pass
 
 
+
+def at_a_time(command):
+    """How many runs the recorded command ran at once, from its -j option (one without it)."""
+    m = re.search(r"(?:^|\s)-j\s*(\d+)", command)
+    n = int(m.group(1)) if m else 1
+    return "%d run%s at a time" % (n, "" if n == 1 else "s")
+
 def git_head():
     """The commit of the sources, with "-dirty" where a file other than a record in doc/runs/
     differs from it (a record being rewritten is not a change of the sources)."""
@@ -355,7 +362,7 @@ def crossings(args):
         "# Each block's shortest bench once at each crossing (design review R10, R15): function at "
         "the crossing's supply; startup after the 10 us ramp, low and high range; compliance; "
         "stability, low and high range; open_output (OUT4's source at 0 V, design review R12) at "
-        "the 70 C corners. One signoff sim a corner and run, one core each, two at a time; "
+        "the 70 C corners. One signoff sim a corner and run, one core each, six at a time; "
         "mismatch rows left out (--samples 0).",
         "# Corners:",
     ]
@@ -428,7 +435,7 @@ def mismatch(args):
             "mismatch, %d fixed-seed mismatch samples at %s (%s), sources at commit %s"
             % (args.samples, args.corner, netlists_of(args.config), git_head()),
             "# command: " + command,
-            "# exit %s, wall time %s s, two runs at a time" % (code, seconds), ""]
+            "# exit %s, wall time %s s, %s" % (code, seconds, at_a_time(command)), ""]
     body = []
     devs = [d for _, _, d, _, _ in samples]
     if len(devs) >= 2:
@@ -498,7 +505,7 @@ def spread(args):
             "sources at commit %s" % (args.corner, args.point.replace("_", ", "), args.samples,
                                       netlists_of(args.config), git_head()),
             "# command: " + command,
-            "# exit %s, wall time %s s, two runs at a time" % (code, seconds), ""]
+            "# exit %s, wall time %s s, %s" % (code, seconds, at_a_time(command)), ""]
     body = []
     if len(samples) >= 2:
         rows = [{"lo": c[:4], "hi": c[4:]} for _, _, c in samples]

@@ -179,9 +179,9 @@ recorded in doc/runs/. Each result names its run and netlist.
        layout/mirror_array.py with ``build = "make layout"``
      - faults check of both configurations (signoff run)
      - startup_injector_on_ng and startup_ref_clamp_on_kb caught by startup_dead;
-       ref9_island_merged caught by LVS (REF and REF9 shorted); ptat_iref_unit_long (one IREF
-       mirror unit at the core units' L = 8, in ptat_core's netlist) caught by iout_lo at
-       fast_hot, and it moves the model's fitted n_0 (``make fault-model``,
+       ref9_island_merged caught by LVS (REF and REF9 shorted); ptat_iref_unit_narrow (one IREF
+       mirror unit at the core units' W = 60, in ptat_core's netlist) caught by iout_lo at
+       slow_cold, and it moves the model's fitted n_0 (``make fault-model``,
        doc/runs/fault_model.txt)
    * - R17
      - start-up settling is a budget for the chain (PG and the REF loop), not for each node
@@ -258,8 +258,10 @@ recorded in doc/runs/. Each result names its run and netlist.
        final value), every corner and crossing (signoff run; ``make crossings``)
      - extracted array, 10 us ramp: 1.4 to 1.6 x at fast_hot, 1.2 to 1.5 at sf_cold, 2.1 to 3.9 at
        slow_cold, 2.3 to 2.9 at sf_hot, 4.0 to 5.2 at tt, 6.9 to 10.3 at slow_hot; every 1 ms
-       ramp 1.005 to 1.010. The 1.3 x budget is missed at every corner after a 10 us ramp: the core
-       runs on past the trip while NG catches up (Design notes, Start-up settling)
+       ramp 1.005 to 1.010; at the crossings (``make crossings``) 1.2 to 20.9 x, the largest at
+       the fast-NMOS crossings at 0 C (ff with low and with high resistors, fs). The 1.3 x budget is missed at
+       every corner after a 10 us ramp: the core runs on past the trip while NG catches up
+       (Design notes, Start-up settling)
    * - R24
      - the plan's 2.5 us for PG had no lever within its allowances
      - high

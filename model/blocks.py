@@ -4,7 +4,7 @@ checked against: ngspice decks written for one corner, and strict readers of wha
     core   ptat_core with its start-up and range_sel, loaded by the mirror array (its next stage)
            with every output at 0.5 V, from a 10 us supply ramp: IREF, IBIAS and the outputs in
            the low then the high range, and the body-junction currents of the core's DT pair. The
-           two resistor sections of the core sit beside it alone (the res run), fed 100 nA.
+           two resistor sections of the core sit beside it alone (the res run), fed 200 nA.
            One run a temperature at 0.8 V (model: n_eff, e_j, M_r, R), and at 0.7 and 0.9 V at
            the corner's temperature (the line step: s_r).
     knee   the mirror array with range_sel alone, IREF and IBIAS fed from current sources through

@@ -120,28 +120,30 @@ At typical (function bench, tt, extracted array): each output 185.7 nA in the lo
 Range change (function bench, every corner of the sign-off, extracted array): the outputs settle
 within 2 % of their new value 8.5 to 15.3 us after a rising RANGE edge and 10.3 to 16.4 us after a
 falling one (slow_cold the slowest), against phases of 70 to 90 us and the architecture's 50 us
-budget. At the crossings the slowest is ff with high resistors at 0 C, 15.6 / 15.9 us.
+budget. At the crossings the slowest is ff with high resistors at 0 C, 15.9 / 16.3 us.
 
 Crossings (`make crossings`, doc/runs/crossings.txt, extracted array): function, compliance,
 stability and startup_dead meet their rows at all eleven crossings (ff, ss with low resistors, ff
-with high resistors, sf and fs, at 0 and 70 C, 0.7 V, and tt at 70 C); startup_settle misses at
-each, as at the corners; with one output held at 0 V the others move at most 0.20 %.
+with high resistors, sf and fs, at 0 and 70 C, 0.7 V, and tt at 70 C); startup_settle after a 10 us
+ramp reads 0.49 to 1.82 % in 19 of the 22 runs and misses in three: ff with high resistors at 0 C,
+high range, 2.30 %; sf at 0 C, low range, 2.49 %; fs at 0 C, high range, 2.36 %. With one output held
+at 0 V the others move at most 0.18 %.
 Output current noise at typical (`make noise`, doc/runs/noise.txt; an estimate from ngspice's
 `.noise` at the operating point, schematic core, start-up and range selector with the extracted
-array), each output: low range 0.75 pA/rtHz at 1 kHz, 1.60 at 10 Hz, 179 pA rms from 1 Hz to
-100 kHz; high range 6.9 pA/rtHz at 1 kHz, 27.9 at 10 Hz, 1.48 nA rms over the same band (Design
+array), each output: low range 0.62 pA/rtHz at 1 kHz, 1.53 at 10 Hz, 171 pA rms from 1 Hz to
+100 kHz; high range 5.6 pA/rtHz at 1 kHz, 27.5 at 10 Hz, 1.39 nA rms over the same band (Design
 notes, Output noise).
 Model (model bench in the sign-off run, each corner; Design notes, Model): against whole-generator
 runs at 0.75 V with outputs at 0.3 V at the corner's temperature and at the far end of 0 to 70 C,
 and at 35 C with outputs at 0.7 V, the worst error over the four outputs is 0.16 to 0.56 % (low
 range) and 0.17 to 0.75 % (high) over the six corners. With the spread of `make model-spread`
-(100 samples at tt, both ranges: sigma of a chip's mean 1.47 % low and 2.46 % high, output to
-output 0.85 % and 0.75 %), the model's yield against the 35 % window over 0.7 to 0.9 V and 0 to
+(100 samples at tt, both ranges: sigma of a chip's mean 1.66 % low and 2.78 % high, output to
+output 0.81 % and 0.71 %), the model's yield against the 35 % window over 0.7 to 0.9 V and 0 to
 70 C is 100 % to five digits at every corner, 99.997 % at the least (fast_hot, high range); the
 full grid with 3 sigma and the yield against temperature are in doc/runs/model_grid.txt (`make
 model-records`, model figures).
 Mismatch, 200 fixed-seed samples at typical (`make mismatch-200`, doc/runs/mismatch_200.txt,
-extracted array): sigma 1.17 %, worst pair -2.91 % (sample 83), against the row's 2 %.
+extracted array): sigma 1.15 %, worst pair -3.67 % (sample 16), against the row's 2 %.
 
 ## Commands
 
@@ -218,13 +220,14 @@ array), and the number of runs that one `signoff run signoff/biasgen.toml` makes
 review R11). `signoff run signoff/mirror_array.toml` adds DRC, LVS, extraction, four runs of the
 array bench and its layout fault. Planted faults (tests/faults/): the start-up injector's drain
 on NG and the start-up's REF clamp gated by the inverted kick signal (both caught by
-startup_dead), one IREF mirror unit of ptat_core at the core units' length (caught by iout_lo; it
-moves the model's fitted n_0, doc/runs/fault_model.txt) and, in the array's configuration, the
+startup_dead), one IREF mirror unit of ptat_core at the core units' width (caught by iout_lo;
+it moves the model's fitted n_0, doc/runs/fault_model.txt) and, in the array's configuration, the
 REF9 island merged into REF in the layout script (caught by LVS).
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
-the tests) took 5 min 35 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
-took 6 min 24 s (its spec 301 s, its two planted faults 82 s), and `signoff run
-signoff/mirror_array.toml` 15 s.
+the tests) took {CITIME} on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
+took 7 min 13 s (its spec 273 s, its three planted faults 159 s), and `signoff run
+signoff/mirror_array.toml` 15 s. The one-run times in the table were measured before the start-up
+redesign and were not measured again; the counts are this configuration's.
 
 | bench | one run (s) | runs in signoff run |
 |---|---|---|
@@ -238,7 +241,7 @@ signoff/mirror_array.toml` 15 s.
 | stability (transient, op, two .ac, script) | 5.4 | 12 |
 | iq | 5.6 | 1 |
 | model (eight core runs, two knee sweeps, three whole-generator checks, fits) | 100 | 6 |
-| total | | 155, and 24 more for the planted start-up fault and 27 for the planted ptat_core fault |
+| total | | 155, and 24 more for each of the two planted start-up faults and 27 for the planted ptat_core fault |
 
 ## Files
 

@@ -365,7 +365,16 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
   I_final| / I_final over the outputs, with I_final the settled mean at the end; dead_outputs counts
   outputs below 10 % of nominal at the end (a surviving zero-current state); i<k>_t20_na,
   i<k>_final_na are the currents at both instants. A final output out of its window gives
-  settle_pct = 100 and dead_outputs = 4.
+  settle_pct = 100 and dead_outputs = 4. For the chain's budget it also prints
+  i<k>_peak_over_final, each output's highest current after the ramp's end over its final value
+  (design review R23), and vcc_end_mv, vcc_5us_mv and vcc_final_mv, the REF driver's
+  V(DREF) - V(REF) (DREF is the IREF net) at the ramp's end, 5 us later and settled (R21).
+- **detector** (no row; `make detector`): a script, benches/detector.py. It settles the whole
+  generator from a 10 us ramp to read the core current I0 (IREF through the model's probe top),
+  then sets the start-up block alone at its power-on state (X at VDD) with PG and NG from copies of
+  one core side's PMOS diode and of the 1x diode carrying x I0, through unity buffers, and sweeps x
+  from 0.05 to 5 in 61 log steps; it prints i0_core_na, crossings and trip_x, where the kick's gate
+  K crosses VDD / 2 (design review R22). A kick off at x = 0.05, no crossing or several fail it.
 - **stability** (stability): a script, benches/stability.py. The REF driver's loop lies inside
   mirror_array, so it takes the block's netlist as signoff gives it ($SIGNOFF_NETLIST: the
   schematic, or the extraction once drawn), finds the follower (the NMOS with drain VDD, gate IREF
@@ -487,7 +496,7 @@ corner and range, written as its equations (model/equations.py):
     I_core(T) = n_eff(T) (k T / q) ln K / R(T) (1 - e_j(T)),   K = 8
     R(T)      = R_x (1 + a_x dT + b_x dT^2) + R_h (1 + a_h dT + b_h dT^2),   dT = T - 27 C
     n_eff(T)  = n_0 (1 + n_1 dT),   e_j(T) = e_j27 exp(dT / T_j)
-    I_out     = m_p I_core(T) M_r(T) (1 + s_r (VDD - 0.8 V)) g_r(V_out) / g_r(0.5 V),   m_p = 2
+    I_out     = m_p I_core(T) M_r(T) (1 + s_r (VDD - 0.8 V)) g_r(V_out) / g_r(0.5 V),   m_p = 1
     M_r(T)    = M_r0 (1 + c_r1 dT + c_r2 dT^2)
     g_r(V)    = (1 + (V - 0.5 V) / (I_r r_out_r)) (1 - exp(-(V - V_sat_r) / V_knee_r))
 
@@ -500,7 +509,7 @@ every other parameter comes from a block run at the corner, made by the model be
 - core: ptat_core with its start-up and range_sel, loaded by the mirror array (its next stage)
   with every output at 0.5 V, from a 10 us ramp, low then high range, at 0, 14, 27, 42, 56 and
   70 C and 0.8 V; IREF and IBIAS through 0 V probes between core and array. The two resistor
-  sections of ptat_core sit beside it alone, fed 100 nA (the res run: R_x, a_x, b_x, R_h, a_h,
+  sections of ptat_core sit beside it alone, fed 200 nA (the res run: R_x, a_x, b_x, R_h, a_h,
   b_h by least squares). From the same runs: e_j from the junction currents (e_j27, T_j, a
   log-linear fit weighted to the hot end), n_0 and n_1 (a fit: n_eff = I_P R / (UT ln K (1 -
   e_j)) with I_P = IREF / m_p), and M_r0, c_r1, c_r2 (output over IREF, quadratic in T).
@@ -755,8 +764,14 @@ with the IREF mirror's systematic error in it. e_j is 0.16 % at 27 C and 2.4 % a
 34. **The planted faults no longer applied.** The start-up's and ptat_core's patches named lines
     that the redesign changed, and the faults check failed with "1 out of 1 hunk FAILED". Fix: the
     start-up fault aims at the new injector (its drain on NG), the ptat_core fault at the new IREF
-    mirror (one unit at the core units' L = 8, IREF 1.2 x), and a third fault plants a slip in the
-    new REF clamp (gated by KB, not K).
+    mirror (one unit at the core units' W = 60, IREF 0.86 x), and a third fault plants a slip in
+    the new REF clamp (gated by KB, not K). Two other re-aims of the ptat_core fault were tried and
+    dropped, both caught by iout_lo: one IREF unit at the core units' L = 8 (IREF 1.2 x) made the
+    model bench's own fit refuse the faulty core ("n_eff's rms residual 0.00214 above 0.002" at
+    slow_cold: the longer unit's ratio moves with temperature), and one unit left out (IREF half)
+    left the model bench's high-range core run unsettled in its window; in either case no model
+    figure could show the fault. The narrow unit keeps the ratio flat in temperature and moves
+    n_0 alone.
 
 ## Start-up settling (row startup_settle, open)
 
