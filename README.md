@@ -12,7 +12,7 @@ array is drawn (layout/mirror_array.py), clean in both DRC decks, matched by LVS
 every whole-generator row simulates Magic's extraction of it, with the core, the start-up and the
 range selector as schematics. A Python model (model/) predicts each output's current from its
 equations, with parameters fitted per corner from block runs, and agrees with the transistors
-within 0.74 %. The datasheet is doc/datasheet.md, generated from the sign-off run and the model.
+within 0.75 %. The datasheet is doc/datasheet.md, generated from the sign-off run and the model.
 Still open: start-up settling after a 10 us ramp, 3.00 % against 2 % at its worst run after the
 start-up's redesign ([What is open](#what-is-open)).
 
@@ -204,7 +204,7 @@ sign-off in model/params/ (generated). One output's current at a point:
 
     python3 -m model current --corner tt --vdd 0.8 --temp 27 --vout 0.5 --range lo
 
-prints `186.208 nA` (the transistors: 186.2 nA). `python3 -m model show --corner tt` lists the
+prints `185.833 nA` (the transistors: 185.7 nA). `python3 -m model show --corner tt` lists the
 parameters with their units and the runs they come from.
 
 Usage: drive RANGE to a rail (a floating or mid-level RANGE is undefined); tie an unused output to

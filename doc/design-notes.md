@@ -536,11 +536,12 @@ sample's mean. A chip meets the 35 % window when its four outputs stay inside it
 model figure, no row). The output noise is the `.noise` estimate above, not a fitted term.
 
 Figures (signoff run, extracted array; the model bench at each of the six corners; Model, in the
-README, for the table): model_lo worst 0.46 % (sf_hot), model_hi worst 0.74 % (sf_hot), against
+README, for the table): model_lo worst 0.56 % (sf_hot), model_hi worst 0.75 % (sf_hot), against
 3 %. The largest errors are in the high range at the 35 C, 0.7 V out point, where the model's
 line and knee terms, taken at the corner's temperature, meet a temperature off the core runs'
-grid. n_eff comes out at 1.10 at tt (n_0, with n_1 = -2.8e-4 /K): the DT pair's slope factor
-with the IREF mirror's systematic error in it. e_j is 0.16 % at 27 C and 2.4 % at 70 C at tt.
+grid. n_eff comes out at 1.10 at tt (n_0, with n_1 = -4.0e-4 /K): the DT pair's slope factor,
+now at the doubled current density of a core at IREF, with the IREF mirror's systematic error in
+it. e_j is 0.15 % at 27 C and 2.2 % at 70 C at tt.
 
 ## Simulator and kit
 
