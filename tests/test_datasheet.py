@@ -9,6 +9,7 @@ import csv
 import hashlib
 import json
 import os
+import re
 import shutil
 import sys
 import types
@@ -386,8 +387,8 @@ def test_parameters_of_another_corner_fail(project_inputs, tmp_path, capsys):
 
 @pytest.mark.parametrize("name,edit,msg", [
     ("mismatch_200.txt", lambda t: t.replace("\n200 200 ", "\n200 200 x"), "line"),
-    ("mismatch_200.txt", lambda t: t.replace("pair_dev_pct_sigma = 1.16854",
-                                             "pair_dev_pct_sigma = 1.5"), "sigma"),
+    ("mismatch_200.txt", lambda t: re.sub(r"pair_dev_pct_sigma = \S+",
+                                          "pair_dev_pct_sigma = 9.5", t), "sigma"),
     ("startup_curve.txt", lambda t: t.replace("ramp_1ms_last_within_2pct_us", "x"),
      "ramp_1ms_last_within_2pct_us"),
     ("startup_curve.txt", lambda t: t.replace("# exit 0,", "# exit 1,"), "exited 1"),
