@@ -13,7 +13,7 @@ XRD RD RS VSS sky130_fd_pr__res_high_po w=0.35 l=318  $ R' = R (295 kOhm) in hig
 XSW RS X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ powers the replica from X: 0.8 x IREF while the comparator runs, nothing once X is empty
 XDC W PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ copy of one side (W/L 12) at L = 2: 48 um2 on PG; full scale, so W swings in 0.1 us at the trip
 * ---- K = not W: high while the core is below the threshold; KB = not K
-XKP K W VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum inverter: few fF on W; L = 1 keeps its leakage under 1 nA at ff, 70 C
+XKP K W VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum inverter: few fF on W; L = 1: 0.9 nA of leakage at ff, 70 C once W sits at VDD
 XKN K W VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XKP
 XK2P KB K VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ second inverter: KB drives the PMOS switches to a rail
 XK2N KB K VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XK2P
@@ -24,5 +24,5 @@ XIN NG KB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=
 * ---- holds the follower's VGS at a few times its current when the core is released
 XRC REF K VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ holds REF (2.5 pF and the follower's current) at VSS during the kick: no output overshoot
 XPCa PCm KB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ feeds DREF while the core is dead; XRC sinks what the follower passes
-XPCb DREF KB PCm VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ stacked on XPCa: their leakage into DREF at ff, 70 C stays under 0.1 % of IREF
+XPCb DREF KB PCm VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ stacked on XPCa: 0.44 nA of leakage into DREF at ff, 70 C, 0.9 V (0.2 % of IREF), against 1 nA for one device
 .ends startup

@@ -136,8 +136,9 @@ kick) and XPCa and XPCb, stacked and gated by KB, feed DREF: the follower XMF, i
 conducts into the held REF, so the 8 pF of XCC across it charge towards the follower's VGS at a few
 times its current. When K falls, REF is let go with Cc charged and the follower on. Without it the
 follower was off at the release and Cc charged only by the sinks' share of IREF: the outputs lagged
-by some 30 % at 20 us (Start-up settling, attempt 3). The stack keeps the pre-charge's leakage into
-DREF at ff, 70 C under 0.1 % of IREF.
+by some 30 % at 20 us (Start-up settling, attempt 3). The stack holds the pre-charge's leakage into
+DREF to 0.44 nA at ff, 70 C, 0.9 V (0.2 % of IREF; one device of the same size leaks 1 nA), which
+every run simulates.
 
 Why the earlier start-up failed: XSN (on NG) and XSP (on PG) both grew with the core current, with
 no crossing between them, so the release was X's discharge, a timer; a strong injector then drove the
