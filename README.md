@@ -225,7 +225,7 @@ it moves the model's fitted n_0, doc/runs/fault_model.txt) and, in the array's c
 REF9 island merged into REF in the layout script (caught by LVS).
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
 the tests) took 7 min 52 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
-took 7 min 13 s (its spec 273 s, its three planted faults 159 s), and `signoff run
+took 6 min 50 s (its spec 258 s, its three planted faults 153 s), and `signoff run
 signoff/mirror_array.toml` 15 s. The one-run times in the table were measured before the start-up
 redesign and were not measured again; the counts are this configuration's.
 
