@@ -93,8 +93,7 @@ def main():
         fail(str(e))
 
     # 1. the settled core current
-    outs = "".join("Co{k} out{k} 0 1p\nRo{k} out{k} c{k} 1k\nVc{k} c{k} 0 0.5\n".format(k=k)
-                   for k in range(1, 5))
+    outs = blocks.OUTPUTS.format(vout=0.5)
     deck = """* detector: settled core current
 .include {header}
 .include {cells}
@@ -137,8 +136,9 @@ echo "i0_check = $&i0b"
         pins = " ".join(conn[p.lower()] for p in ports)
     except KeyError as e:
         fail("startup has a port the bench does not know: %s" % e)
-    loop = "\n".join("alter ix = {i:.6g}\nop\nlet k{n} = v(xdet.k)\necho \"k_{n} = $&k{n}\"".format(
-        i=x * i0, n=n) for n, x in enumerate(xs))
+    # both forced sources carry x I0
+    loop = "\n".join("alter ix = {i:.6g}\nalter ixn = {i:.6g}\nop\nlet k{n} = v(xdet.k)\n"
+                     "echo \"k_{n} = $&k{n}\"".format(i=x * i0, n=n) for n, x in enumerate(xs))
     deck = """* detector: DC transfer against a forced core current
 .include {header}
 .include {cells}
@@ -162,8 +162,6 @@ Eng ngd 0 ng 0 1
 .end
 """.format(header=header, cells=netlist, temp=temp, vdd=vdd, half=vdd / 2, pins=pins,
            diodes=forced_diodes(cells), i0=i0, loop=loop)
-    # both sources carry x I0: the loop alters both
-    deck = re.sub(r"alter ix = (\S+)", r"alter ix = \1\nalter ixn = \1", deck)
     command_deck("detector", deck, "transfer", wdir)
     try:
         ks = blocks.read_figures(os.path.join(wdir, "transfer.log"),
