@@ -224,7 +224,7 @@ startup_dead), one IREF mirror unit of ptat_core at the core units' width (caugh
 it moves the model's fitted n_0, doc/runs/fault_model.txt) and, in the array's configuration, the
 REF9 island merged into REF in the layout script (caught by LVS).
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
-the tests) took 7 min 24 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
+the tests) took 7 min 43 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
 took 6 min 50 s (its spec 258 s, its three planted faults 153 s), and `signoff run
 signoff/mirror_array.toml` 15 s. The one-run times in the table were measured before the start-up
 redesign and were not measured again; the counts are this configuration's.
