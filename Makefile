@@ -1,5 +1,6 @@
 # bodytied-biasgen: build, test, sign-off and design-review runs. Run from the project's root.
 #
+#   make venv         the Python packages of requirements.txt in a venv, build/venv (PEP 668)
 #   make              build what is built from source here: the gm/ID tables (benches/gmid/) and
 #                     the mirror array's GDS (make layout)
 #   make test         the project's own tests (measurement code, loop-gain arithmetic)
@@ -42,16 +43,28 @@
 # doc/runs/, failures included.
 
 SHELL   := /bin/bash
+# the Python packages (requirements.txt) live in a venv under build/ (make venv): a Debian system
+# Python refuses pip (PEP 668). Where it exists, make, and every command bench and post script
+# that signoff starts from make, find its python3 first.
+VENV    := build/venv
+ifneq ($(wildcard $(VENV)/bin/python3),)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/biasgen.toml
 CORNERS := tt slow_cold slow_hot fast_hot
 
-.PHONY: all gmid test sim-tt signoff pending review review-core review-lines res-tc \
+.PHONY: all venv gmid test sim-tt signoff pending review review-core review-lines res-tc \
         crossings crossing-runs mismatch-200 layout layout-png well-caps stability-runs noise \
         model-spread model-params model-records fault-model startup-curve datasheet detector
 
 all: gmid layout
+
+# the venv of the Python packages that the project imports (requirements.txt)
+venv:
+	[ -x $(VENV)/bin/python3 ] || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --no-cache-dir -q -r requirements.txt
 
 gmid:
 	$(PYTHON) benches/gmid/make_tables.py --jobs 2

@@ -153,6 +153,13 @@ make, Magic, netgen and KLayout (which `signoff` drives), the SKY130 kit under `
 run` signs a configuration off; `SIGNOFF OPEN` means that everything that failed is on the open
 list in `signoff/pending`.
 
+Set-up: the Python packages (requirements.txt) go into a venv under build/, because a Debian
+system Python refuses pip (PEP 668); make finds the venv by itself, and a shell that runs `signoff`
+directly activates it first:
+
+    make venv
+    . build/venv/bin/activate
+
 Build what is built from source (the gm/ID tables and the mirror array's GDS,
 build/gds/mirror_array.gds, never committed):
 
