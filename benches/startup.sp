@@ -12,6 +12,11 @@ bodytied-biasgen start-up bench: supply ramp of tramp, RANGE fixed, distance fro
 .param t_avg=2u                  $ averaging window at the end
 .param t_chk=10u                 $ settledness: the same window this much earlier
 .param t_cc=5u                   $ the REF driver's state is read at the ramp's end and this much later
+.param t_ref=8u                  $ REF's error is read this long after the kick's release (design review R29)
+* ---- slope factors that turn a gate's distance from its final value into n UT (the chain's budget,
+* Design notes): the PMOS mirror on PG, and the DT lvt follower and bottoms on DREF and REF (gm/ID
+* tables: 1 / (1.14 UT) for a DT nfet_01v8_lvt at 20 nA, 27 C)
+.param n_pg=1.3 n_dt=1.15
 .param vout=0.5                  $ compliance source, V
 .param inom={200n*(1+9*hi_range)}  $ an output outside 0.5 to 1.5 x fails (design review R8)
 
@@ -39,11 +44,11 @@ Ro4 out4 c4 1k
 Vc4 c4 0 {vout}
 
 .csparam tramp={tramp} t_judge={t_judge} t_end={t_end} t_avg={t_avg} t_chk={t_chk} t_cc={t_cc}
-.csparam inom={inom}
+.csparam inom={inom} t_ref={t_ref} n_pg={n_pg} n_dt={n_dt} vdd_set={vdd}
 * gear against point-to-point ringing; reltol 1e-4 resolves the 0.1 % settled check; uic: power-up from 0 V;
 * tmax 100 ns: the instant judged is a sample of the waveform, not an average
 .options method=gear reltol=1e-4
-.save i(vc1) i(vc2) i(vc3) i(vc4) v(xdut.iref) v(xdut.ref)
+.save i(vc1) i(vc2) i(vc3) i(vc4) v(vdd) v(xdut.iref) v(xdut.ref) v(xdut.pg) v(xdut.xsu.k)
 .tran 100n {t_end} 0 100n uic
 
 .control
@@ -115,6 +120,37 @@ let v = mv_5 * 1e3
 echo "vcc_5us_mv = $&v"
 let v = mv_fin * 1e3
 echo "vcc_final_mv = $&v"
+* each stage of the chain (design review R29), in n UT at the run's temperature ($temp, from .temp):
+* the kick's release is K's last fall through half the final supply (the start-up's kick signal);
+* a negative PG figure is a mirror carrying more than its final current
+let ut = 8.617333e-5 * ($temp + 273.15)
+let v = (mv_end - mv_fin) / (n_dt * ut)
+echo "vcc_end_nut = $&v"
+meas tran mk_max max v(xdut.xsu.k) from=0 to=$&t_end > /dev/null
+let khalf = 0.5 * vdd_set
+if mk_max > khalf
+  meas tran mt_rel when v(xdut.xsu.k)=$&khalf fall=last > /dev/null
+  let trel = mt_rel
+  let v = (trel - tramp) * 1e6
+  echo "release_after_ramp_us = $&v"
+  * PG against VDD (its VSG sets the mirror's current; the supply may still be ramping)
+  let pgs = v(xdut.pg) - v(vdd)
+  meas tran mpg_rel find pgs at=$&trel > /dev/null
+  meas tran mpg_fin avg pgs from=$&ta to=$&t_end > /dev/null
+  let v = (mpg_rel - mpg_fin) * 1e3
+  echo "pg_release_mv = $&v"
+  let v = (mpg_rel - mpg_fin) / (n_pg * ut)
+  echo "pg_release_nut = $&v"
+  let t8 = trel + t_ref
+  if t8 < ta
+    meas tran mref_8 find v(xdut.ref) at=$&t8 > /dev/null
+    meas tran mref_fin avg v(xdut.ref) from=$&ta to=$&t_end > /dev/null
+    let v = (mref_8 - mref_fin) / (n_dt * ut)
+    echo "ref_8us_nut = $&v"
+  end
+else
+  echo "startup: the kick signal K never rose above half the supply: no release figures"
+end
 if guard = 1
   let settle = 100
   let dead = 4
