@@ -8,8 +8,7 @@ Two decks from the netlist that signoff gives, in $SIGNOFF_DIR:
   2. the start-up block alone with its power-on node X held at VDD (as through a ramp), PG set by a
      copy of one core side's PMOS diode (ptat_core's XP2_* units) and NG by a copy of the 1x diode
      (XM1), both carrying x I0 and applied through unity buffers (the block's own kick, which acts
-     on the real core, must not move the forced point), x swept from 0.05 to 5 in log steps; DREF
-     at VDD / 2, REF at VSS.
+     on the real core, must not move the forced point), x swept from 0.05 to 5 in log steps.
 Prints I0, the kick's gate K at each x, the number of crossings of VDD / 2 and where the one
 crossing lies (trip_x: the kick ends above it). No row reads it: make detector records it at every
 corner (doc/runs/detector.txt). A failed run, a missing device or no crossing exits 1.
@@ -131,7 +130,7 @@ echo "i0_check = $&i0b"
     with open(os.path.join(wdir, "startup_x.spice"), "w") as f:
         f.write(startup_with_x(cells))
     ports, _ = subckt(cells, "startup")
-    conn = {"vdd": "vdd", "vss": "0", "ng": "ngd", "pg": "pgd", "dref": "dref", "ref": "0"}
+    conn = {"vdd": "vdd", "vss": "0", "ng": "ngd", "pg": "pgd"}
     try:
         pins = " ".join(conn[p.lower()] for p in ports)
     except KeyError as e:
@@ -146,7 +145,6 @@ echo "i0_check = $&i0b"
 .temp {temp}
 Vdd vdd 0 {vdd}
 Vx xpow 0 {vdd}
-Vdref dref 0 {half}
 Xdet {pins} xpow startup_x
 * one core side's PMOS diode and the 1x DT diode, each carrying x I0; their voltages are applied
 * to the block through unity buffers, so that its injector and NG lift, which act on the real core,
@@ -160,7 +158,7 @@ Eng ngd 0 ng 0 1
 {loop}
 .endc
 .end
-""".format(header=header, cells=netlist, temp=temp, vdd=vdd, half=vdd / 2, pins=pins,
+""".format(header=header, cells=netlist, temp=temp, vdd=vdd, pins=pins,
            diodes=forced_diodes(cells), i0=i0, loop=loop)
     command_deck("detector", deck, "transfer", wdir)
     try:

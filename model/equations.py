@@ -14,7 +14,7 @@ junctions J_2 feed R beside the channel (Design notes, Core), so e_j = (J_1 / ln
 
 Output (mirror array, range r = lo or hi), at supply VDD and output voltage V:
 
-    I_ref     = m_p I_core(T)                       (the IREF mirror: two units to a side's two, m_p = 1)
+    I_ref     = m_p I_core(T)                       (the IREF mirror: one unit, identical to a side's, m_p = 1)
     I_out     = I_ref M_r(T) (1 + s_r (VDD - 0.8 V)) g_r(V) / g_r(0.5 V)
     M_r(T)    = M_r0 (1 + c_r1 dT + c_r2 dT^2)      (an output over IREF, read at 0.5 V)
     g_r(V)    = (1 + (V - 0.5 V) / (I_r r_out_r)) (1 - exp(-(V - V_sat_r) / V_knee_r))
@@ -37,7 +37,7 @@ V_REF_OUT = 0.5                # V, the output voltage at which M_r is read
 
 # design constants of the circuit, from its netlists (not fitted)
 K_RATIO = 8                    # ptat_core: eight K-side units XM2_* to the one XM1
-M_P = 1.0                      # ptat_core: IREF's two PMOS units have the composite W/L of a side's two
+M_P = 1.0                      # ptat_core: the IREF unit is identical to each side's unit (63/5 over 252/1)
 NOMINAL = {"lo": 200e-9, "hi": 2e-6}   # A, the specification's nominal outputs
 RANGES = ("lo", "hi")
 

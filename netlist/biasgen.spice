@@ -6,7 +6,7 @@
 .subckt biasgen VDD VSS RANGE OUT1 OUT2 OUT3 OUT4
 * core gates NG (DT n pair), PG (p mirror); IREF to the leg, IBIAS to the cascodes (x1 low, x10 high)
 Xcore  VDD VSS NG PG PGB IREF IBIAS             ptat_core
-Xsu    VDD VSS NG PG IREF REF                   startup
+Xsu    VDD VSS NG PG                            startup
 Xrs    VDD VSS RANGE PGB REF REF9               range_sel
 Xarr   VDD VSS IREF IBIAS REF REF9 OUT1 OUT2 OUT3 OUT4 mirror_array
 Xwl    VSS NG PG PGB IREF IBIAS REF REF9 OUT1 OUT2 OUT3 OUT4 wire_loads

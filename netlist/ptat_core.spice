@@ -18,20 +18,16 @@ XRX RK RM VSS res_xhigh_po_tc w=0.35 l=7.75  $ about 53 kOhm at 2000 ohm/sq (hal
 XRH RM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=261.5  $ about 242 kOhm at 325 ohm/sq, serpentine: 4.6 x XRX zeroes the 0 to 70 C slope at tt
 * ---- vertical NPN under the K side's sources: simulation only, never drawn, left out of LVS
 XQK VDD NG RK VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=56  $ m = 8 x 6.96 um2 of emitter (the W1L1 device ignores mult): 0.07 nA at slow_hot (design review R13)
-* ---- PMOS lvt mirror on PG: self-cascode units, a (at VDD) under b; each side carries IREF, so PG
-* settles 2.4 x faster than with a side at IREF/2 for 190 nA more supply current (Design notes, Start-up settling)
-XP1_0a XP1_0m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58  $ feeds the 1x side; L = 8 for line; W = 60, not 50: PG 24 mV higher for the K side at sf, 0 C (line)
-XP1_0b NG PG XP1_0m VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 as=17.4 ad=17.4 ps=120.58 pd=120.58  $ 4 x stronger than its a: holds the a's drain UT ln 5 below VDD, some 40 mV headroom
-XP1_1a XP1_1m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58  $ feeds the 1x side: two units a side, composite W/L 12, at IREF each side
-XP1_1b NG PG XP1_1m VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 as=17.4 ad=17.4 ps=120.58 pd=120.58  $ as XP1_0b
-XP2_0a XP2_0m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58  $ diode on the K side, as XP1_0a
-XP2_0b PG PG XP2_0m VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 as=17.4 ad=17.4 ps=120.58 pd=120.58  $ as XP1_0b
-XP2_1a XP2_1m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58  $ diode on the K side, as XP1_0a
-XP2_1b PG PG XP2_1m VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 as=17.4 ad=17.4 ps=120.58 pd=120.58  $ as XP1_0b
-XPR_0a XPR_0m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=84 l=12 as=24.36 ad=24.36 ps=168.58 pd=168.58  $ IREF = the core current: two units of composite W/L 12 as a side, L = 12 + 2 for line (DREF high at 0.7 V)
-XPR_0b IREF PG XPR_0m VDD sky130_fd_pr__pfet_01v8_lvt w=84 l=2 as=24.36 ad=24.36 ps=168.58 pd=168.58  $ as XP1_0b, at the same W as its a
-XPR_1a XPR_1m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=84 l=12 as=24.36 ad=24.36 ps=168.58 pd=168.58  $ IREF, as XPR_0a
-XPR_1b IREF PG XPR_1m VDD sky130_fd_pr__pfet_01v8_lvt w=84 l=2 as=24.36 ad=24.36 ps=168.58 pd=168.58  $ as XPR_0b
+* ---- PMOS lvt mirror on PG: three identical self-cascode units, a (at VDD) under b (same gate):
+* one a side, one the IREF leg, so IREF = a side's current by construction. PG carries 1701 um2 of
+* gate (4752 before), and its closed-loop constant is 3.4 us at slow_cold and sf_cold, 5.9 us before
+* (core bench, pg_tau_us: budget 3.5 us, architecture, Start-up closure)
+XP1_0a XP1_0m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=63 l=5 as=18.27 ad=18.27 ps=126.58 pd=126.58  $ feeds the 1x side: composite W/L 12 as the old side's two units, at 567 um2 against 1200
+XP1_0b NG PG XP1_0m VDD sky130_fd_pr__pfet_01v8_lvt w=252 l=1 as=73.08 ad=73.08 ps=504.58 pd=504.58  $ 20 x its a's W/L: shields a, whose VSD then hardly moves with VDD (line); L = 1, not 0.5, for its DIBL
+XP2_0a XP2_0m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=63 l=5 as=18.27 ad=18.27 ps=126.58 pd=126.58  $ diode on the K side, as XP1_0a: W/L as before, so PG (the K side's VDS at sf, 0 C) stays put
+XP2_0b PG PG XP2_0m VDD sky130_fd_pr__pfet_01v8_lvt w=252 l=1 as=73.08 ad=73.08 ps=504.58 pd=504.58  $ as XP1_0b
+XPR_0a XPR_0m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=63 l=5 as=18.27 ad=18.27 ps=126.58 pd=126.58  $ IREF = the core current, a side's unit; b holds this a 97 mV (4 UT) from VDD at slow_cold, high range, 0.7 V
+XPR_0b IREF PG XPR_0m VDD sky130_fd_pr__pfet_01v8_lvt w=252 l=1 as=73.08 ad=73.08 ps=504.58 pd=504.58  $ as XP1_0b. A strong b, not a long a, buys line at this area (with the old sides, line_hi 3.8 % at slow_cold for 75/6 over 300/1, 4.8 % for 2 x 42/6 over 42/1)
 XPB0 IBIAS PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ IBIAS leg 0, always on: W/L 2/1, about IREF/2.5 (short L carries more); biases cascodes only
 XPB1 IBIAS PG PGB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ IBIAS leg 1 of 9, source on PGB (VDD high, VSS low): x10 in the high range
 XPB2 IBIAS PG PGB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ IBIAS leg 2 of 9, source on PGB

@@ -9,8 +9,8 @@ XIP RB RANGE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.
 XBN PGB RB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ empties PGB within 1 us of a falling RANGE at 0.7 V, 0 C
 XBP PGB RB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ W/L 40: under 2 mV drop at 1 uA, ss, 0 C (2 % of IBIAS)
 * ---- REF - REF9 pass gate, on in the low range; it passes 0.2 to 0.35 V from 0.7 V, so lvt both ways
-XTN REF RB REF9 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ W/L 57: with the REF9 well it is a pole in the REF loop
-XTP REF RANGE REF9 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ as XTN
+XTN REF RB REF9 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 as=58 ad=58 ps=400.6 pd=400.6  $ W/L 570: REF9's 2 pF (13 DT units) behind 0.27 MOhm at W/L 57 was a pole near 0.3 MHz (0.18 at ss_rlow_0c) in the REF loop; ten times that now
+XTP REF RANGE REF9 VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 as=58 ad=58 ps=400.6 pd=400.6  $ as XTN (nearly off at 0.7 V: VSG is REF's 0.27 V)
 * ---- REF9 pull-down, on in the high range: holds the nine idle bottoms and four sink units off
 XPD REF9 RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ gate from the pin, VGS = VDD; standard-Vt leaks least from REF9 in the low range
 .ends range_sel

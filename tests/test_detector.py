@@ -73,7 +73,7 @@ XP2_0a XP2_0m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=8
 XP2_0b PG PG XP2_0m VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2  $ diode
 XP1_0a XP1_0m PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=8
 .ends ptat_core
-.subckt startup VDD VSS NG PG DREF REF
+.subckt startup VDD VSS NG PG
 XCX VDD X sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XSW RS X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 .ends startup
@@ -83,7 +83,7 @@ XSW RS X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 def test_startup_gets_its_power_node_as_a_port():
     text = detector.startup_with_x(CELLS)
     first = text.splitlines()[0].split()
-    assert first == [".subckt", "startup_x", "VDD", "VSS", "NG", "PG", "DREF", "REF", "X"]
+    assert first == [".subckt", "startup_x", "VDD", "VSS", "NG", "PG", "X"]
     assert "XSW RS X VSS VSS" in text
 
 
