@@ -141,12 +141,16 @@ if mk_max > khalf
   echo "pg_release_mv = $&v"
   let v = (mpg_rel - mpg_fin) / (n_pg * ut)
   echo "pg_release_nut = $&v"
+  * read after the ramp's end only: in a slow ramp the kick ends while the supply still rises, and
+  * REF then follows the supply, not the chain
   let t8 = trel + t_ref
-  if t8 < ta
+  if (t8 < ta) & (t8 > tramp)
     meas tran mref_8 find v(xdut.ref) at=$&t8 > /dev/null
     meas tran mref_fin avg v(xdut.ref) from=$&ta to=$&t_end > /dev/null
     let v = (mref_8 - mref_fin) / (n_dt * ut)
     echo "ref_8us_nut = $&v"
+  else
+    echo "startup: 8 us after the kick's release lies before the ramp's end: no REF figure"
   end
 else
   echo "startup: the kick signal K never rose above half the supply: no release figures"
