@@ -7,6 +7,8 @@ Wells: one deep n-well under the whole array, an n-well ring over its edge tied 
 one isolated p-well island a gate line (REF, REF9, CB = IBIAS, IREF), divided by n-well
 strips. Every unit carries its own p-tap strip, wired in metal to its island's gate line
 (body = gate). A p-tap ring in the substrate outside the deep n-well is tied to VSS.
+XCC's nulling resistor XRZ (res_high_po, 0.35 wide) is a serpentine in the substrate left of
+that ring (body VSS), between XCC's bottom plate (CCX, metal 3) and the REF bus.
 
 Rule names in the comments are the kit's (KLayout deck sky130A_mr.drc, Magic sky130A.tech).
 All coordinates are in um, on the 5 nm grid.
@@ -158,6 +160,7 @@ L = {
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "poly.res": (66, 13),
     "m1.label": (68, 5),
 }
 
@@ -388,6 +391,7 @@ def build():
         wire_unit(top, u)
     draw_straps(top, units)
     draw_mim(top)
+    draw_rz(top)
     for text, layer, x, y in [("VDD", "m1", -2.05, 40.0), ("VSS", "m1", INNER[0] - RING_NW - 0.445, 40.0),
                               ("REF", "m1", -1.45, 40.0), ("REF9", "m1", 81.2, 20.0), ("IBIAS", "m1", -0.8, 75.0),
                               ("IREF", "m1", 30.0, XMF_Y + 0.25)] + \
@@ -539,25 +543,121 @@ def draw_straps(top, units):
         box(top, "m1", min(spans[net] + [3.0]) - 0.16, y - 0.15, max(spans[net]) + 0.16, y + 0.15)
 
 
+# ---------------------------------------------------------------------------------------------
+# Compensation: XCC (MIM) and its nulling resistor XRZ (high_po serpentine)
+# ---------------------------------------------------------------------------------------------
+MIM_SIDE = 29.6         # XCC w = l = 29.6 um (1.75 pF); LVS compares w and l within 1 %
+MIM_C0 = 0.9            # its lower-left corner: over the REF array's lower-left units, next to
+                        # XRZ's CCX end, so that CCX (high impedance) stays short
+
+RZ_W, RZ_L = 0.35, 640.0     # XRZ as in the schematic: w 0.35 (the kit's narrowest), l 640
+RZ_N = 7                # runs: odd, so its ends lie at the bottom (CCX) and the top (REF)
+RZ_S = 0.48             # run to run, as the kit's serpentine PCell draws it (res_spacing)
+RZ_X0 = -3.65           # right edge of run 0: 0.66 from the VSS p-tap ring (poly.9, 0.48), its
+                        # psdm 0.425 from the ring's (psdm.1, 0.38)
+RZ_HEAD = 2.08          # contact head: licon 0.19 x 2.0 (the kit's precision resistor contact),
+                        # poly 0.08 past it; 2.16 of xpc in Magic (licon.1c + li.5)
+
+
+def rz_run_length():
+    """The height H between the outer edges of the bottom and top bends that makes Magic extract
+    l = RZ_L. Magic measures a high_po from contact edge to contact edge (its "l + 0.16": the
+    xpc that it grows 0.08 into the body at each end) and counts each corner square as half a
+    square; with the end contacts level with the bends' outer edges:
+        l = 2 (H - w) + (N - 2) (H - 2 w) + (N - 1) s + 2 (N - 1) w / 2 = N H - (N - 1) (w - s)
+    (the kit's own 4-run PCell extracts by the same count)."""
+    return g((RZ_L + (RZ_N - 1) * (RZ_W - RZ_S)) / RZ_N)
+
+
+def rz_extracted_length(h, n=RZ_N, inset=0.0):
+    """Magic's l for n runs of height h (outer edges of the bends): straight pieces between the
+    corner squares, half a square a corner, from contact edge to contact edge; inset is how far
+    inside the bends' outer edges each end's contact edge lies (0 here)."""
+    w, s = RZ_W, RZ_S
+    straight = 2 * (h - w - inset) + (n - 2) * (h - 2 * w) + (n - 1) * s
+    return straight + 2 * (n - 1) * 0.5 * w
+
+
+def rz_runs():
+    """(x0, x1) of each run, run 0 nearest the array; the bottom bend's outer edge yb, the top's yt."""
+    oy0, oy1 = INNER[1] - RING_NW, INNER[3] + RING_NW
+    h = rz_run_length()
+    mid = (oy0 + oy1) / 2                                   # centred on the VSS ring's height
+    yb = g(mid - h / 2)
+    runs = [(g(RZ_X0 - RZ_W - k * (RZ_W + RZ_S)), g(RZ_X0 - k * (RZ_W + RZ_S))) for k in range(RZ_N)]
+    return runs, yb, g(yb + h)
+
+
+def draw_rz(top):
+    """XRZ, CCX (bottom of run 0) to REF (top of run N-1): poly with poly.res (66/13) over the body,
+    psdm, npc and rpm over all, licon 0.19 x 2.0 in each head, li and metal 1 on it.
+    Magic names a 0.35-wide high_po sky130_fd_pr__res_high_po_0p35 (l only), which LVS takes as
+    res_high_po of w 0.35; the extracted netlist simulates it with that card's own model."""
+    runs, yb, yt = rz_runs()
+    w = RZ_W
+    for k, (x0, x1) in enumerate(runs):
+        y0 = yb - RZ_HEAD if k == 0 else yb
+        y1 = yt + RZ_HEAD if k == RZ_N - 1 else yt
+        box(top, "poly", x0, y0, x1, y1)
+        box(top, "poly.res", x0, yb, x1, yt)
+        if k < RZ_N - 1:                                    # bend to the next run
+            xa = runs[k + 1][0]
+            yy = (yt - w, yt) if k % 2 == 0 else (yb, yb + w)
+            box(top, "poly", xa, yy[0], x1, yy[1])
+            box(top, "poly.res", xa, yy[0], x1, yy[1])
+    left, right = runs[-1][0], runs[0][1]
+    bottom, top_y = yb - RZ_HEAD, yt + RZ_HEAD
+    box(top, "npc", left - 0.095, bottom - 0.095, right + 0.095, top_y + 0.095)
+    box(top, "psdm", left - 0.11, bottom - 0.11, right + 0.11, top_y + 0.11)
+    box(top, "rpm", left - 0.2, bottom - 0.2, right + 0.2, top_y + 0.2)
+    ends = {}
+    # licon from each body edge (yb, yt) 2.0 into its head
+    for net, (x0, x1), c0, c1 in (("CCX", runs[0], yb - 2.0, yb), ("REF", runs[-1], yt, yt + 2.0)):
+        box(top, "licon", x0 + 0.08, c0, x1 - 0.08, c1)
+        box(top, "li", x0, min(c0, c1) - 0.08, x1, max(c0, c1) + 0.08)    # li.5: 0.08 at the ends
+        xm, ym = (x0 + x1) / 2, (c0 + c1) / 2
+        for dy in (-0.72, -0.36, 0.0, 0.36, 0.72):
+            mcon(top, xm, ym + dy)
+        box(top, "m1", xm - 0.16, ym - 0.865, xm + 0.16, ym + 0.865)
+        ends[net] = (xm, ym)
+    # CCX: via 1 and 2 on the bottom head, metal 3 up and right onto XCC's bottom plate
+    xm, ym = ends["CCX"]
+    stack12(top, xm, ym)
+    yc = MIM_C0 + 1.0
+    box(top, "m3", xm - 0.4, ym - 0.4, xm + 0.4, yc + 0.4)
+    box(top, "m3", xm - 0.4, yc - 0.4, MIM_C0, yc + 0.4)
+    # REF: via 1 on the top head, metal 2 right over both rings and down onto the REF bus
+    xm, ym = ends["REF"]
+    via1(top, xm, ym)
+    xb, yr = sum(REF_BUS_X) / 2, XMF_Y + XMF_REF_Y[1] - 0.3
+    box(top, "m2", xm - 0.13, ym - 0.13, xb + 0.13, ym + 0.13)
+    box(top, "m2", xb - 0.13, yr - 0.16, xb + 0.13, ym + 0.13)
+    via1(top, xb, yr)
+
+
+def stack12(top, x, y):
+    """Via 1 and via 2 stacked, with their metal-1, metal-2 and metal-3 pads."""
+    box(top, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)             # via2.1a 0.2
+    box(top, "m2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    box(top, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(top, "m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box(top, "m3", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
 def draw_mim(top):
-    """XCC, 63 x 63 um MIM over the REF array: metal-3 bottom plate (REF), capm, metal-4 top
-    plate (IREF). The bottom plate reaches the REF bus through a tab at the left; the top plate
-    reaches the IREF band through a metal-4 strap and a via stack in column 0 of the CB rows."""
-    c0, c1 = 0.9, 63.9                                     # 63.0 um: LVS compares w and l
+    """XCC, 29.6 x 29.6 um MIM over the REF array's lower-left units: metal-3 bottom plate (CCX),
+    capm, metal-4 top plate (IREF). The bottom plate reaches XRZ through a metal-3 tab at its
+    left (draw_rz); the top plate reaches the IREF band through a metal-4 strap and a via stack
+    in column 0 of the CB rows."""
+    c0, c1 = MIM_C0, MIM_C0 + MIM_SIDE
     box(top, "capm", c0, c0, c1, c1)
     box(top, "m3", c0 - 0.14, c0 - 0.14, c1 + 0.14, c1 + 0.14)   # capm.3: 0.14
     box(top, "m4", c0, c0, c1, c1)
-    for i in range(32):
-        for j in range(32):
+    n = int((MIM_SIDE - 0.5 - 0.14 - 0.2) / 2.0) + 1
+    for i in range(n):
+        for j in range(n):
             x, y = c0 + 0.5 + 2.0 * i, c0 + 0.5 + 2.0 * j           # capm.4: 0.14 and more
-            if x + 0.2 <= c1 - 0.14 and y + 0.2 <= c1 - 0.14:
-                box(top, "via3", x, y, x + 0.2, y + 0.2)
-    # bottom plate to REF: metal-3 tab, via 2 and via 1 onto the REF bus
-    xb, yb = sum(REF_BUS_X) / 2, 32.1
-    box(top, "m3", REF_BUS_X[0] - 0.2, yb - 0.4, c0, yb + 0.4)
-    box(top, "via2", xb - 0.1, yb - 0.1, xb + 0.1, yb + 0.1)
-    box(top, "m2", xb - 0.3, yb - 0.3, xb + 0.3, yb + 0.3)
-    box(top, "via1", xb - 0.075, yb - 0.075, xb + 0.075, yb + 0.075)
+            box(top, "via3", x, y, x + 0.2, y + 0.2)
     # top plate to IREF: metal-4 strap up to a via stack on the IREF band
     xs, ys = 1.3, XMF_Y + sum(XMF_IREF_Y) / 2
     box(top, "m4", c0, c1 - 1.0, xs + 0.4, ys + 0.4)

@@ -3,8 +3,8 @@
 
     python3 layout/plot_layout.py [build/gds/mirror_array.gds] [doc/plots/mirror_array_layout.png]
 
-Draws the wells, diffusion, poly, metal 1, metal 2 and the MIM capacitor's outline of the
-flattened top cell; contacts and vias are left out, as they would only blur at this size.
+Draws the wells, diffusion, poly, metal 1, metal 2 and the outlines of the MIM capacitor and of
+the high_po resistor's rpm implant of the flattened top cell; contacts and vias are left out, as they would only blur at this size.
 """
 import os
 import sys
@@ -26,8 +26,10 @@ STYLE = [
     ((68, 20), "#4060d0", 0.45, None),   # metal 1
     ((69, 20), "#a040c0", 0.45, None),   # metal 2
     ((89, 44), "none", 1.0, "#202020"),  # capm (MIM), outline only
+    ((86, 20), "none", 1.0, "#c06000"),  # rpm (high_po resistor), outline only
 ]
-NAMES = ["deep n-well", "n-well", "tap", "diffusion", "poly", "metal 1", "metal 2", "MIM (outline)"]
+NAMES = ["deep n-well", "n-well", "tap", "diffusion", "poly", "metal 1", "metal 2", "MIM (outline)",
+         "high_po rpm (outline)"]
 
 
 def main():

@@ -3,7 +3,7 @@
 .subckt wire_loads VSS NG PG PGB IREF IBIAS REF REF9 OUT1 OUT2 OUT3 OUT4
 * about 0.1 fF/um of metal 1-2 at minimum width, lengths from the planned floorplan
 CNG   NG   VSS 10f  $ core to start-up net, 100 um
-CPG   PG   VSS 30f  $ along 28 PMOS units
+CPG   PG   VSS 30f  $ along the core's PMOS units and the ten IBIAS units (28 units before the closure, the estimate kept)
 CPGB  PGB  VSS 30f  $ along 28 PMOS units
 CIREF IREF VSS 10f  $ core to array net, 100 um
 CIB   IBIAS VSS 10f  $ core to array net, 100 um (its 200 um across the array: extracted)

@@ -1,6 +1,7 @@
 """Tests of the mirror array's placement table (layout/mirror_array.py), without writing GDS:
-common centroid of each output, dummies closing every row and column of matched units, and
-the units of each island against the schematic (netlist/mirror_array.spice)."""
+common centroid of each output, dummies closing every row and column of matched units, the
+units of each island against the schematic (netlist/mirror_array.spice), and the drawn sizes of
+the compensation's MIM XCC and serpentine XRZ against the schematic's."""
 
 import copy
 import importlib.util
@@ -18,6 +19,22 @@ OUTPUTS = ["OUT1", "OUT2", "OUT3", "OUT4"]
 
 
 # ---- the checks -------------------------------------------------------------------------------
+def schematic_device(name, path=os.path.join(ROOT, "netlist", "mirror_array.spice")):
+    """(nets, {parameter: value}) of one instance in subckt mirror_array."""
+    inside = False
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "mirror_array"
+        elif inside and words[0] == name:
+            params = dict(w.split("=") for w in words if "=" in w)
+            nets = [w for w in words[1:] if "=" not in w][:-1]
+            return nets, {k: float(v) for k, v in params.items()}
+    raise AssertionError(f"{name} not in the schematic")
+
+
 def schematic_nfets(path=os.path.join(ROOT, "netlist", "mirror_array.spice")):
     """{instance: (drain, gate, source, body)} of the NMOS in subckt mirror_array."""
     devices, inside = {}, False
@@ -111,7 +128,7 @@ def units():
 
 def test_units_match_schematic(units):
     devices = schematic_nfets()
-    assert len(devices) == 115          # and XCC: the 116 devices that LVS matches
+    assert len(devices) == 115          # and XCC, XRZ: the 117 devices that LVS matches
     assert mismatched_units(units, devices) == []
     live = {u["name"]: (u["d"], u["g"], u["s"], u["b"]) for u in units if not u["dummy"]}
     assert island_counts(live) == island_counts(devices) == {"REF": 50, "REF9": 13, "IBIAS": 51, "IREF": 1}
@@ -157,6 +174,54 @@ def test_cascodes_follow_bottoms(units):
 def test_rows_and_columns_closed_by_dummies(units):
     for island, kind in (("REF", "bottom"), ("CB", "cascode")):
         assert open_lines(array_units(units, island, kind)) == []
+
+
+def test_mim_size_matches_schematic():
+    nets, size = schematic_device("XCC")
+    assert nets == ["IREF", "CCX"]
+    # LVS compares w and l within 1 %; the drawn square is the schematic's exactly
+    assert layout.MIM_SIDE == size["w"] == size["l"]
+
+
+def test_resistor_length_matches_schematic():
+    nets, size = schematic_device("XRZ")
+    assert nets == ["CCX", "REF", "VSS"]
+    assert layout.RZ_W == size["w"] and layout.RZ_L == size["l"]
+    h = layout.rz_run_length()
+    # the length that Magic extracts from the drawn serpentine, within a tenth of LVS's 1 %
+    assert abs(layout.rz_extracted_length(h) / size["l"] - 1) < 0.001
+    # the count itself: the kit's own serpentine (Magic's PCell, w 0.35, 4 runs over 20.0 um, both
+    # contacts 2.08 inside the bends' outer edge) extracts as l = 76.23
+    assert abs(layout.rz_extracted_length(20.0, n=4, inset=2.08) - 76.23) < 0.005
+
+
+def test_resistor_runs_clear_of_the_wells():
+    runs, yb, yt = layout.rz_runs()
+    assert len(runs) == layout.RZ_N and layout.RZ_N % 2 == 1
+    for (x0, x1), (a0, a1) in zip(runs, runs[1:]):
+        assert abs((x0 - a1) - layout.RZ_S) < 1e-6          # run to run as the kit's PCell
+    assert all(abs((x1 - x0) - layout.RZ_W) < 1e-6 for x0, x1 in runs)
+    ring_outer = layout.INNER[0] - layout.RING_NW - 0.59    # the VSS p-tap ring's outer edge
+    assert runs[0][1] <= ring_outer - 0.48                  # poly.9: 0.48 to diffusion
+    assert runs[0][1] + 0.2 < layout.INNER[0] - layout.RING_NW + 0.4   # rpm outside the deep n-well
+
+
+def test_resistor_contacts_on_its_poly():
+    """Neither DRC deck flags a licon that misses its poly; LVS may still connect it. Every licon
+    inside XRZ's rpm must lie wholly on poly, in its two heads, clear of the poly.res marker."""
+    import gdstk
+    top = [c for c in layout.build().top_level() if c.name == "mirror_array"][0].copy("flat").flatten()
+
+    def layer(name):
+        a, b = layout.L[name]
+        return [p for p in top.polygons if p.layer == a and p.datatype == b]
+
+    rpm = layer("rpm")
+    assert len(rpm) == 1
+    licons = gdstk.boolean(layer("licon"), rpm, "and")
+    assert len(licons) == 2
+    assert gdstk.boolean(licons, layer("poly"), "not") == []
+    assert gdstk.boolean(licons, layer("poly.res"), "and") == []
 
 
 # ---- the checks themselves fail where they must --------------------------------------------------

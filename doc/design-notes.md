@@ -43,32 +43,38 @@ are at VSS. The xhigh_po device is res_xhigh_po_tc, the kit's res_xhigh_po with 
 (Resistor fix, below; design review R14).
 
 The p mirror on PG is pfet_01v8_lvt: the standard pfet_01v8 cannot bias the core inside 0.7 V
-(design review R1). Each unit is a self-cascode: XP*a (source at VDD) under XP*b (four times
-stronger, same gate), which holds XP*a's drain about UT ln 5 below VDD whatever the output does, for
-some 40 mV more headroom. Each core side is two units of W/L 60/8 over 60/2 (composite W/L 12) and
-carries IREF itself: the core runs at the reference current, and IREF is a one-to-one copy (m_p = 1)
-by two units of 84/12 over 84/2, the same composite W/L at a longer L. Until the start-up redesign
-each side carried IREF/2 on two units of 50/8 over 50/2 and IREF had four such units: PG, with
-about 4000 um2 of PMOS gate, relaxed with some 8 us at slow_cold after the start-up kick, and the
-row startup_settle missed by 20 % (Start-up settling, below). A side at IREF halves R and doubles
-the current that charges PG for 190 nA more supply current, which brings PG's constant to about
-5.5 us at slow_cold with 4752 um2 on PG.
+(design review R1). It is three identical self-cascode units, one for each core side and one for
+IREF: XP*a (source at VDD, W/L 63/5) under XP*b (same gate, W/L 252/1, twenty times a's W/L). The
+strong b holds a's drain close to VDD, so that a's VSD hardly moves with the supply: it is the
+line-setting device, and b only shields it. The core runs at the reference current (each side
+carries IREF) and IREF is a one-to-one copy of a side (m_p = 1) by construction. PG carries
+1701 um2 of PMOS gate, 7.0 pF as the core's loop sees it at slow_cold (4.2 pF of its own), and
+relaxes with a closed-loop constant of 3.4 us at slow_cold and sf_cold, 2.3 to 3.2 us elsewhere
+(core bench, pg_tau_us; Start-up closure, below).
 
-The lengths are for the line budget (core <= 1.5 %, PMOS outputs <= 1.5 %: architecture, Other
-budgets). From 0.7 to 0.9 V the IREF mirror's drain DREF stays put while its source moves with the
-supply, so its output resistance sets most of the line error; in the high range DREF is 65 mV higher
-(REF carries the whole leg's current on one bottom) and the self-cascode runs within some 140 mV of
-VDD at slow_cold. The output moved 18 % with plain L = 1 units, 6.5 % with L = 4, 5.3 % with L = 8
-and 4.0 % with the first self-cascode (slow, cold, high range; note 12). With the core at IREF, the
-same 50/8 over 50/2 units moved line_hi to 4.55 % at slow_cold and 4.96 % at sf_cold: at sf, 0 C the
-double current density raised VSG by 20 mV and left the K side's NMOS 65 mV (2.8 UT) of drain-source
-voltage at 0.7 V, so K's effective ratio moved with the supply. Two changes recover it: IREF's
-units at L = 12 + 2 (its output resistance), and the core's units at W = 60 (PG 24 mV higher at sf,
-0 C). Line then reads 3.88 % at slow_cold and 4.15 % at sf_cold (high range), against 4.27 % and
-3.89 % before (Start-up settling, below: the PMOS resize's records).
+How it got there. Until the start-up redesign each side carried IREF/2 on two units of 50/8 over
+50/2 and IREF had four such units: PG, with about 4000 um2, relaxed with some 8 us at slow_cold. The
+redesign put each side at IREF (R halved, twice the current charging PG, 190 nA more supply
+current) on two units of 60/8 over 60/2 and IREF on two units of 84/12 over 84/2 (4752 um2, 5.9 us).
+The IREF leg was half of that area, but taking it off alone cannot reach 3.5 us: with the IREF
+leg's gates driven from an ideal copy of PG the constant is still 3.9 us (note 36). The three
+identical units cut the sides' area too; a strong b at a quarter of the area holds line better
+than a long a (note 36).
+
+The lengths and the b's strength are for the line budget (core <= 1.5 %, PMOS outputs <= 1.5 %:
+architecture, Other budgets). From 0.7 to 0.9 V the IREF mirror's drain DREF stays put while its
+source moves with the supply, so its output resistance sets most of the line error; in the high
+range DREF is 65 mV higher (REF carries the whole leg's current on one bottom) and the IREF unit
+runs within some 134 mV of VDD at slow_cold: a's VSD is then 97 mV (4 UT) and b's 37 mV (core bench,
+iref_a_vsd_hi_mv, iref_b_vsd_hi_mv). The output moved 18 % with plain L = 1 units, 6.5 % with L = 4,
+5.3 % with L = 8 and 4.0 % with the first self-cascode (slow, cold, high range; note 12). With the
+three units line reads 3.60 % at slow_cold and 3.72 % at sf_cold (high range, schematic array),
+against 3.87 and 4.15 % with the redesign's units; at the crossings ss_rlow_0c and fs_0c it reads
+4.41 and 4.17 % on the schematic array (4.91 and 4.74 % on the old drawn array), under the 5 %
+limit and, there, over the plan's 4.7 % allowance for the sign-off corners.
 
 Outputs of the core:
-- IREF, two units (the core current), feeds the reference leg of the mirror array.
+- IREF, one unit (the core current), feeds the reference leg of the mirror array.
 - IBIAS is one unit always on (XPB0) plus nine (XPB1 to XPB9) whose sources sit on PGB, which
   range_sel drives to VDD in the high range (x10) and to VSS in the low range (x1). Its units are
   W/L 2/1, about IREF/2.5 each (short L carries more). IBIAS only biases the cascodes, through a
@@ -97,9 +103,8 @@ too early at hot crossings (note 24).
 
 ### Start-up
 
-netlist/startup.spice kicks the core out of its zero-current state, ends the kick at a threshold of
-the core's own current, and leaves the REF driver's compensation capacitor charged (design review R21
-to R23). Its ports are VDD, VSS, NG, PG, DREF (the array's IREF net) and REF.
+netlist/startup.spice kicks the core out of its zero-current state and ends the kick at a threshold
+of the core's own current (design review R22, R23, R30). Its ports are VDD, VSS, NG and PG.
 
 Power-on node X. XCX (a MIM of about 200 fF) ties X to VDD, so X follows a supply ramp at about 0.6
 VDD while the core is dead; XSP (a PMOS copy of a fortieth of a side) holds it there against XSN's
@@ -109,44 +114,49 @@ comparator draws no current once the start is over, and the static current of th
 few nA.
 
 Threshold (R22). Node W compares two currents:
-- XDR, a DT nfet_01v8_lvt replica of the 1x diode on NG (W/L 33 against XM1's 4, L = 2), with a
-  resistor R' = R (res_high_po, 318 um) in its source, sinks from W. Like the core's K side it grows
-  as the core current at first and then, degenerated, only logarithmically;
+- XDR, a DT nfet_01v8_lvt replica of the core's K side on NG (W/L 27 against the K side's 32, at
+  L = 2), with a resistor R' = R (res_high_po, 318 um) in its source, sinks from W. Like the K side
+  it grows as the core current at first and then, degenerated, only logarithmically;
 - XDC, a PMOS copy of one core side (W/L 12 at L = 2, full scale), sources into W with the core's
   actual current: it sees PG, so a ramp that lifts NG while PG carries nothing reads as a dead core
   (note 24's case).
 While the core is below the threshold the replica wins and W is low; above it the copy wins and W
-rises to VDD. The geometry alone (K' = 8.25) would put the crossing at x = 1; the two short-L devices
-bring it to 0.66 to 0.82 of the settled core current at the six corners of the sign-off, with one
-crossing from 0.05 to 5 x (bench detector, `make detector`, doc/runs/detector.txt). The copy is full
-scale so that W swings in about 0.1 us at the crossing: a copy at a twentieth took about 1 us and
-the kick ran on (Start-up settling, attempt 2). Two minimum inverters make K = not W and KB.
+rises to VDD. In DC the crossing lies at 0.60 to 0.71 of the settled core current at the six
+corners of the sign-off, once from 0.05 to 5 x (bench detector, `make detector`,
+doc/runs/detector.txt). It sits low in R22's window on purpose: in a start-up W moves at the copy's excess
+over the replica and crosses the inverter's threshold 0.1 to 0.3 us after the DC crossing, while the
+kick carries PG on. With the redesign's kick and W/L 33 (0.66 to 0.82 in DC) the kick ended 0.4 to
+1.9 n UT past the final current; with W/L 27 and the slower kick below, within -1.2 to +0.2 n UT of it
+(Start-up closure, below). A replica of
+W/L 8 ended every kick nearest to final but crossed at 0.06 to 0.11 in DC, below the bench's 0.05 at
+two corners: a release by W's delay alone, which R22 rules out (note 37). The copy is full scale so
+that W swings fast: a copy at a twentieth took about 1 us (note 31). Two minimum inverters make
+K = not W and KB.
 
-The kick (R23). While K is high:
-- XI (lvt, W/L 0.42/0.7) pulls PG down: about 2.6 uA at slow_cold, so PG's 18 pF moves 0.45 V in
-  some 3 us;
-- XIN (PMOS, W/L 0.42/8, gate KB) lifts NG with it. NG follows PG only through the 1x side's own
-  current, 1 to 4 us late at a few nA, so that a kick on PG alone left NG behind: the core then fell
-  back from 1.1 to 0.7 of its current at the release (Start-up settling, attempt 5).
-Both stop when K falls at the threshold, so the kick's charge after the trip is what W's 0.1 us lets
-through, against C(PG) n UT ln(1.3 / x_trip), about 0.25 pC.
+The kick (R23, R30). While K is high:
+- XI (lvt, W/L 0.42/4) pulls PG down: PG's 7 pF moves some 0.1 V/us, so that W's delay leaves PG
+  within about 0.5 n UT of its final value at the slow corners; at L = 0.7, sized for the 10 to 12 pF
+  of the redesign's PG, it moved 0.26 V/us and the kick ended 1 to 2 n UT past final;
+- XIN (PMOS, W/L 0.42/16, gate KB) lifts NG with it. NG (4.4 pF at slow_cold) follows PG only through
+  the 1x side's own current, 1 to 4 us late at a few nA, so that a kick on PG alone left NG behind
+  and the core fell back at the release (Start-up settling, attempt 5); at L = 16 with XI at L = 4,
+  NG is within 10 mV of final at the release at the hot corners and tt, where at L = 8 it led by up to
+  18 mV (25 mV after the release): NG leading pulls PG on after the release.
+Both stop when K falls at the threshold.
 
-Cc's pre-charge (R21). While K is high, XRC holds REF at VSS (the outputs carry nothing during the
-kick) and XPCa and XPCb, stacked and gated by KB, feed DREF: the follower XMF, its gate on DREF,
-conducts into the held REF, so the 8 pF of XCC across it charge towards the follower's VGS at a few
-times its current. When K falls, REF is let go with Cc charged and the follower on. Without it the
-follower was off at the release and Cc charged only by the sinks' share of IREF: the outputs lagged
-by some 30 % at 20 us (Start-up settling, attempt 3). The stack holds the pre-charge's leakage into
-DREF to 0.44 nA at ff, 70 C, 0.9 V (0.2 % of IREF; one device of the same size leaks 1 nA), which
-every run simulates.
+REF is not held during the start (Start-up closure, below). The redesign held REF at VSS and fed
+DREF while K was high, to pre-charge the REF driver's 8 pF Cc: at sf_cold the pre-charge was too
+weak to charge it by the release and REF rose from zero with a 24 to 46 kHz loop, and at the fast-NMOS
+cold crossings it over-charged Cc and the outputs peaked at 14 to 21 x. With the REF driver's
+Cc at 1.75 pF behind its nulling resistor and a loop 2 to 4 times faster, REF follows the core from
+the start, and Cc charges from IREF within about 3 us of the release.
 
-Why the earlier start-up failed: XSN (on NG) and XSP (on PG) both grew with the core current, with
-no crossing between them, so the release was X's discharge, a timer; a strong injector then drove the
-outputs to 71 x their final value after a 10 us ramp, and PG relaxed with some 9 us (Start-up
-settling, below). The first cuts before that failed too (notes 6 to 8): a detector on NG alone shut
-the injector off too early at typical; an injector pushing NG from VDD latched on, as it raised its
-own detector's pull-down; a PMOS pull-down of PG stopped near |VTP| above VSS and could not start
-the core at ss, 0 C.
+Why the earlier start-ups failed: the first one's detector (XSN on NG against XSP on PG) had no
+crossing, so the release was X's discharge, a timer, and a strong injector drove the outputs to 71 x
+their final value after a 10 us ramp (Start-up settling, below). The first cuts before that failed
+too (notes 6 to 8): a detector on NG alone shut the injector off too early at typical; an injector
+pushing NG from VDD latched on, as it raised its own detector's pull-down; a PMOS pull-down of PG
+stopped near |VTP| above VSS and could not start the core at ss, 0 C.
 
 ### Mirror array, REF driver and cascode bias
 
@@ -178,14 +188,23 @@ on REF9 (low range only), so the follower runs near 85 nA low and 95 nA high at 
 junction current that it supplies (206 nA in all at slow_hot, high range, of which 125 nA is the
 REF well's junctions: doc/runs/line_current.txt; note 13).
 
-The loop REF -> leg -> DREF -> XMF -> REF is compensated by the MIM capacitor XCC (about 8 pF) from
-DREF to REF, across the follower. It adds gm(leg) x Cc to the loop's damping, where a capacitor on
-DREF alone adds gm(follower) x C and slows the start:
-
-    s^2 [CD CR + Cc (CD + CR)] + s [CD gmF + gmL Cc] + gmL gmF = 0
-
-with CR about 2.5 pF (the REF well and its units) and gmL / gmF up to 2 (low range, slow corner).
-With 8 pF the damping is near 0.8 in the high range at typical.
+The loop REF -> leg -> DREF -> XMF -> REF is compensated by the MIM capacitor XCC (1.75 pF) in
+series with XRZ, a nulling resistor of about 620 kOhm (res_high_po, 640 um), from DREF to REF across
+the follower. What sets the loop (design review R28; Start-up closure, below): REF carries about
+10 to 12 pF, not 2.5 pF, since each DT unit of W/L 12/3 presents some 0.13 pF from its gate and body
+to its source and drain (0.115 pF intrinsic, 0.0175 pF of junctions) and some 50 units sit on REF; so
+REF's own pole, at gm(follower and sinks) / C(REF), lies near 120 to 180 kHz at slow_cold. Without
+XRZ, Cc feeds REF straight into DREF ahead of the leg: a right-half-plane zero at gm(leg) / Cc, some
+80 kHz at slow_cold and 105 to 110 kHz at ss_rlow_0c with 8 pF. The two together were the "pole
+between 60 and 75 kHz" that limited the margin. XRZ, larger than 1 / gm(leg), moves the zero into
+the left half plane, and above 1 / (Rz Cc) the follower holds REF through Rz at no current cost;
+1 / gm(leg) goes as the core's R, so Rz is of R's resistor kind (about 2 R). An Rz much larger pulls
+a slow real closed-loop pole towards its zero (0.83 and 1.07 MOhm left real poles at 72 and 54 kHz).
+With 1.75 pF the loop crosses at 84 to 177 kHz with at least 58.9 deg of margin at every corner and
+crossing (schematic array; the drawn array's figures are in the results), and its slowest
+closed-loop constant is 1.2 to 1.6 us at the cold corners, against 2.9 to 3.5 us with 8 pF. REF9,
+behind range_sel's pass gate (about 266 kOhm at W/L 57 on some 2 pF), was a secondary pole near
+320 kHz (180 kHz at ss_rlow_0c); the pass gate is now ten times wider.
 
 Cascode bias. XCR, a DT diode cascode at a high current density (W/L 0.28), sits on eight replica
 bottoms in the REF well; its drain and gate are the IBIAS port, the cascodes' gate line CB. IBIAS is
@@ -203,13 +222,17 @@ live, and XBN holds PGB, the sources of the core's nine switched IBIAS units, at
 In the high range (RANGE = 1) XPD pulls REF9 to VSS and XBP raises PGB to VDD (IBIAS x10). Gates,
 wells and sources switch, never a drain, and no node floats (design review R3). Every device that
 must act at 0.7 V and 0 C is lvt: the inverter, PGB's driver (XBP W/L 40 drops under 2 mV at 1 uA)
-and both pass devices, which pass 0.2 to 0.35 V (note 19). XPD alone is standard-Vt: its gate is
+and both pass devices, which pass 0.2 to 0.35 V (note 19). The pass gate is W/L 570 each way
+(200/0.35): REF9 and its 13 units, some 2 pF behind it, are a pole of the REF loop, near 3 MHz now (1.8 MHz at ss_rlow_0c)
+against 0.3 MHz at W/L 57 (Mirror array, above). In the high range, with REF9 at VSS, the off pass
+gate leaks 2.5 nA from REF at fast_hot (0.25 nA at W/L 57), which the follower supplies: 1.2 % of its
+current, 0.4 mV on DREF. XPD alone is standard-Vt: its gate is
 the pin, at VDD when it acts, and standard-Vt leaks least from REF9 in the low range. RANGE is a
 static CMOS input and must be driven to a rail.
 
 ### Layout of the mirror array
 
-layout/mirror_array.py (gdstk, `make layout`) draws the array as 86.6 x 97.0 um: one deep n-well
+layout/mirror_array.py (gdstk, `make layout`) draws the array as 92.7 x 97.0 um: one deep n-well
 under it all, an n-well ring over its edge with the VDD n-tap, n-well strips that divide four
 isolated p-well islands (REF 4280 um2, REF9 757 um2, CB 1475 um2, IREF 358 um2), lvtn over every
 island, and a VSS p-tap ring in the substrate outside. Every unit has its own p-tap strip tied in
@@ -222,7 +245,15 @@ each above its bottom, so that every drain track runs straight up in metal 2), w
 IBIAS on its ring and above the replica bottoms. The nine switched reference bottoms and the four
 sink units stand in two REF9 columns beside the REF array, with their cascodes and the replica
 diode XCR in two outer CB columns; the follower XMF (50 fingers of 4/1) spans the top in its IREF
-island, and the 63 x 63 um MIM XCC (metal 3 = REF, metal 4 = IREF) lies over the REF array. The
+island, and the 29.6 x 29.6 um MIM XCC (metal 4 = IREF, metal 3 = CCX) lies over the REF array's
+lower-left units. The nulling resistor XRZ (res_high_po, 0.35 um wide, 640 um long) is a serpentine
+of seven runs 0.48 um apart beside the array's left edge, on plain substrate outside the deep n-well
+(its body is VSS), with the kit's poly, poly.res, psdm, npc and rpm layers and one 0.19 x 2.0 um
+contact at each end; its CCX end climbs to the MIM's metal-3 plate, its REF end crosses both rings
+in metal 2 to the REF bus. Magic counts a serpentine's length from contact to contact with each
+bend's corner as half a square, so the script sets the runs' height from the schematic's l, and a
+test checks it; Magic names the device sky130_fd_pr__res_high_po_0p35, the kit's subckt for a
+0.35 um res_high_po, which the sign-off's model sections simulate as the same resistance. The
 reference leg's nine REF9 bottoms sit beside the array, not around its centre: a gradient across
 the array moves the low range's reference against every output alike (accuracy, not the
 output-to-output match); in the high range the leg is XBL0 alone, at the centre. What that costs,
@@ -235,8 +266,11 @@ gives no gradient figure; either is small against the accuracy rows' margins (8 
 start-up redesign left the array as drawn, so the columns were not moved. The placement
 table is checked by tests/test_layout_placement.py (each output's centroid on the centre within a
 tenth of a pitch, dummies closing every row and column, the islands' device counts against the
-schematic). The drawn array passes both DRC decks and LVS (116 devices, 10 ports), and its
-extraction (Magic, C only, 3019 fF of wiring) is what every whole-generator row simulates.
+schematic; since the redraw also the MIM's size, the resistor's length and spacing, and its
+contacts lying on its poly, note 41). The drawn array passes both DRC decks and LVS (117 devices,
+10 ports), and its extraction (Magic, C only, 2664 fF of wiring, 3019 fF before the MIM shrank) is
+what every whole-generator row simulates. REF's own extracted capacitance fell from 1202 to 754 fF
+with the MIM's plate off it; CCX carries 122 fF of wiring, 75 fF of it to IREF.
 
 ### Wire loads and well parasitics
 
@@ -257,7 +291,7 @@ area and perimeter (.ac at 0.45 V and 0.8 V reverse, tt):
 
 | well | contents | area, perimeter | kit junction | in the top |
 |---|---|---|---|---|
-| NG | the core pair, 9 units of W/L 24/6, and the start-up's replica XDR, W/L 66/2 (not drawn; estimate) | 2200 um2, 320 um | 0.80 pF | CDNG 0.80 pF |
+| NG | the core pair, 9 units of W/L 24/6, and the start-up's replica XDR (not drawn; estimate made for its first W/L 66/2, kept for 54/2: some 24 um2 of its 2200 high) | 2200 um2, 320 um | 0.80 pF | CDNG 0.80 pF |
 | REF | the drawn REF island, 49.5 units and 32 dummies | 4280 um2, 268 um | 1.44 pF | CDREF 0.89 pF |
 | REF9 | the drawn REF9 island, 13 units and a dummy | 757 um2, 131 um | 0.28 pF | CDR9 0.18 pF |
 | deep n-well | the core's (not drawn; estimate) | 2600 um2, 204 um | 0.27 pF | CDNW 0.27 pF |
@@ -369,7 +403,17 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
   settle_pct = 100 and dead_outputs = 4. For the chain's budget it also prints
   i<k>_peak_over_final, each output's highest current after the ramp's end over its final value
   (design review R23), and vcc_end_mv, vcc_5us_mv and vcc_final_mv, the REF driver's
-  V(DREF) - V(REF) (DREF is the IREF net) at the ramp's end, 5 us later and settled (R21).
+  V(DREF) - V(REF) (DREF is the IREF net) at the ramp's end, 5 us later and settled (R21). Each
+  stage of the chain's budget is printed beside settle_pct (R29), in n UT at the run's temperature
+  (n = 1.3 for PG's PMOS, 1.15 for the DT NMOS on DREF and REF; a negative figure is below final):
+  vcc_end_nut, V(DREF) - V(REF) at the ramp's end against its settled value;
+  release_after_ramp_us, when the kick ends (the start-up's K falling through half the supply for the
+  last time) against the ramp's end; pg_release_mv and pg_release_nut, PG against VDD at that
+  instant against its settled value (negative: the mirror carries more than its final current);
+  ref_8us_nut, REF 8 us after the release against its settled value, printed only where that
+  instant lies after the ramp's end (in a 1 ms ramp the kick ends while the supply still rises). A run whose kick never rose
+  (K below half the supply throughout, as the core may start by itself in a slow ramp) prints no
+  release figures, and says so.
 - **detector** (no row; `make detector`): a script, benches/detector.py. It settles the whole
   generator from a 10 us ramp to read the core current I0 (IREF through the model's probe top),
   then sets the start-up block alone at its power-on state (X at VDD) with PG and NG from copies of
@@ -417,7 +461,12 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
   iref_vsd_hi_mv, VDD - V(IREF), each at least 4 UT at 0.7 V (R1); four_ut_mv, 4 kT/q at the run's
   temperature; icore_na, the 1x side's channel current; vr_mv, V(RK); ut_lnk_mv, UT ln 8;
   n_eff = vr_mv / ut_lnk_mv, the pair's effective slope factor (1 for an ideal DT pair); iref_na,
-  the reference current read from I(OUT1) in the low range.
+  the reference current read from I(OUT1) in the low range; iref_a_vsd_hi_mv and iref_b_vsd_hi_mv,
+  the IREF unit's lower and upper devices' VSD in the high range (the self-cascode's split of DREF's
+  headroom, design review R27). After the high range it pulls 1.5 nA out of PG for 60 us (some
+  0.7 mV, 0.02 n UT: small signal) and prints PG's closed-loop constant pg_tau_us, from the decay
+  between 30 % and 3 % of PG's settled change, the closed-loop conductance pg_g_us = 1.5 nA / dV(PG),
+  and pg_c_pf, their product: C(PG) as the core's loop sees it (design review R24, R25).
 - **line_current** (review, design review R2 to R4; `make review-lines` at tt, slow_hot and
   fast_hot, recorded in doc/runs/line_current.txt and the design review table): the same two phases
   and probes. Each DT device forward-biases its source (and drain) junction by its own VGS, and the
@@ -775,7 +824,60 @@ it. e_j is 0.15 % at 27 C and 2.2 % at 70 C at tt.
     figure could show the fault. The narrow unit keeps the ratio flat in temperature and moves
     n_0 alone.
 
-## Start-up settling (row startup_settle, open)
+## Start-up closure
+
+35. **The REF loop's margin was set by a right-half-plane zero and REF's own 10 pF.** The two-node
+    equation of the loop (REF 2.5 pF) predicted 85 deg against 64.5 deg measured, and with Cc halved
+    and the sinks doubled the margin fell to 44 to 46 deg (design review R28). Loading the
+    candidates one at a time at slow_cold and ss_rlow_0c, low range (stability bench, schematic
+    array): the pass gate made ideal moved the margin by +1.7 and +4.9 deg, CB frozen by 200 pF by
+    +0.9 and +1.4, the follower's junctions removed or 0.5 pF on DREF by less than 0.5; a resistor
+    in series with Cc (100, 200, 400 kOhm) by +8 to +38 deg. Cause: Cc carried REF's signal into DREF
+    ahead of the leg, a zero at gm(leg) / Cc in the right half plane (80 kHz at slow_cold, 105 to
+    110 kHz at ss_rlow_0c with 8 pF), and REF carries 10 to 12 pF (0.13 pF a DT unit), so its own
+    pole lies at 120 to 180 kHz; REF9 behind the pass gate was a third pole, near 320 kHz (180 kHz at
+    ss_rlow_0c). Fix: Cc 1.75 pF with a 620 kOhm nulling resistor of R's kind in series, and the
+    pass gate ten times wider (Mirror array; Start-up closure, attempt 1).
+36. **The IREF leg alone could not bring PG to 3.5 us.** PG carried 12.5 pF as the core's loop saw
+    it at slow_cold (10.25 pF of its own): 4.8 pF the sides, 4.4 pF the IREF leg, the rest NG's lag
+    (NG 4.4 pF, through the 1 pF XCN and its well). With the IREF leg's gates driven from an ideal copy
+    of PG (an edited scratch netlist) PG still took 3.87 us; a quarter-area IREF leg (42/6 over
+    42/1) reached 4.4 us and cost line_hi 4.77 % at sf_cold. Fix: every unit of the mirror smaller, as
+    three identical self-cascode units of 63/5 over 252/1: a strong b at a quarter of the area holds
+    line better than a long a (75/6 over 300/1 read line_hi 3.88 % where 2 x 42/6 over 42/1 read
+    4.77 %). PG 1701 um2, 7.0 pF, 3.37 us at slow_cold (Start-up closure, attempt 2).
+37. **A comparator tripping at a tenth of the core current ended the kick by W's delay.** A replica
+    of W/L 8 (in place of 33) ended every kick nearest to the final current and every 10 us ramp
+    within 0.17 % (Start-up closure, attempt 3), but its DC transfer crossed at 0.06 to 0.11 of the
+    core current, below the detector bench's 0.05 at slow_cold and fast_hot ("the kick is off at
+    x = 0.05"): the kick ended on W's delay after a crossing far below final, a timer again, which
+    design review R22 rules out. Fix: W/L 27, in R22's window at 0.60 to 0.71, with the kick slowed
+    so that W's delay carries PG only a little past final (note 38).
+38. **The redesign's kick, on the smaller PG, ended up to 2 n UT past final.** XI (L = 0.7) pulled
+    PG's 7 pF at some 0.26 V/us, and W crosses its inverter 0.1 to 0.3 us after the DC crossing: the
+    kick ended 0.4 to 1.9 n UT past the final current with a replica of W/L 33 (seven corners, low
+    range). Fix: XI at L = 4 (some 0.1 V/us), the replica at W/L 27, and XIN at L = 16 so that NG does
+    not lead at hot (design review R30): -1.2 to +0.2 n UT at the release (Start-up closure,
+    attempt 4).
+39. **A resistor pre-charge of Cc without the clamp over-drove the low range.** 1 MOhm (high_po)
+    from VDD into DREF through the two stacked switches while K was high put V(DREF) - V(REF) within
+    1.5 n UT of settled at the ramp's end at the cold corners, but the extra current ran through the
+    leg: outputs peaked at 9.4 x (tt, low range), DREF fell below REF at tt, and slow_cold's low
+    range read 22.8 % at 20 us (Start-up closure, attempt 5). Dropped: REF is left to follow the core,
+    and the faster REF loop charges Cc from IREF after the release.
+40. **The planted faults no longer applied, and one had lost its part.** The IREF leg's second unit
+    XPR_1 was gone, the injector's line had changed (L = 4), and the REF clamp XRC was removed:
+    "1 out of 1 hunk FAILED". Fix: the ptat_core fault now draws the IREF unit's lower device at
+    W = 50 (the first core's unit width, IREF 0.79 x: iout_lo reads 38.7 % at slow_cold, 0.7 V,
+    0 C, against 23.1 % clean), the injector fault is re-based on the new line, and the REF clamp's
+    fault went with the clamp.
+41. **The resistor's end contact was drawn past its poly, and no check saw it.** The first cut of
+    XRZ put the REF end's contact 2.08 um beyond the end of the poly; KLayout's deck and Magic's full
+    rules passed it and LVS still matched. Found by reading the drawn shapes. Fix: the contact on the
+    poly's end, and a test of the script (test_resistor_contacts_on_its_poly) that fails on the
+    slipped geometry.
+
+## Start-up settling (row startup_settle)
 
 The row asks every output within 2 % of its final value 20 us after the supply ramp ends, after
 10 us and 1 ms ramps, in both ranges. Before the redesign every 10 us ramp missed it (4.1 to 20.0 %
@@ -826,7 +928,7 @@ The shortest L that keeps line_hi at least 0.7 points from 5 % at both corners i
 units and 12 for IREF's; at 4000 um2 or less PG's constant reaches 4 us, and line_hi then reads 4.57
 to 4.96 %. The built resize brings PG's constant to 0.6 of the first core's (C 1.19 x, current 2 x).
 
-### Attempts
+### The redesign's attempts
 
 Each attempt: settle_pct after a 10 us ramp, the peak after the ramp's end over the final value
 (output 1), V(DREF) - V(REF) at the ramp's end (settled value in brackets), the worst 1 ms ramp and
@@ -942,7 +1044,7 @@ extracted netlist only): DREF fell to 0.40 V and came back at IREF's rate, 44 % 
 %; a sink on REF that keeps the follower biased while X is up, in place of the clamp: 20 to 41 %
 (note 33); a kick proportional to the replica's excess (current mode): latched at fast_hot (note 30).
 
-### Where the row stands, and what is left
+### Where the row stood after the redesign
 
 The built circuit misses the row in three of the 24 runs (signoff run): slow_hot, high range, 3.00 %
 and low range 2.50 %, and sf_cold, low range, 2.49 %; every other 10 us run reads 0.26 to 1.53 % and
