@@ -223,10 +223,11 @@ noise: layout
 	  fi; } > doc/runs/noise.txt.new; mv doc/runs/noise.txt.new doc/runs/noise.txt; \
 	cat doc/runs/noise.txt; [ $$s -eq 0 ] && [ -z "$$miss" ]
 
-# R1 (headroom at slow_cold, 0.7 V) and R5 (core current against UT ln K / R), every corner;
-# device probes need the schematic
+# R1 (headroom at slow_cold, 0.7 V) and R5 (core current against UT ln K / R), every corner, and
+# sf_cold for R27 (the IREF unit's headroom in the high range at slow_cold, sf_cold and slow_hot)
+# and R25 (PG's constant, whose worst corner it is); device probes need the schematic
 review-core:
-	@$(call review_runs,core,$(CORNERS))
+	@$(call review_runs,core,$(CORNERS) sf_cold)
 
 # R2, R3, R4: junction current on each gate line against its feed, both ranges
 review-lines:

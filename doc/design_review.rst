@@ -4,7 +4,7 @@ Design review: each finding, its fix and the run that covers it
 The findings are those of the design review of the plan (R1 to R14), of its second review (S1 and
 S2 below: the second review's cases 1 and 2) and of the review of the first build and of the plan
 for the drawn array and the model (R15 to R20), and of the review of the start-up and REF driver
-redesign plan (R21 to R24). Severity: *high*, a row fails or the circuit does
+redesign plan (R21 to R24), and of the start-up closure (R25 to R31). Severity: *high*, a row fails or the circuit does
 not work; *medium*, a figure could be wrong or unguarded; *low*, a record or a document is missing.
 
 Sources of the figures: "signoff run" is the whole sign-off of CI (``make signoff``), in which every
@@ -30,8 +30,8 @@ recorded in doc/runs/. Each result names its run and netlist.
      - high
      - every bias PMOS is pfet_01v8_lvt (netlist/ptat_core.spice)
      - benches/core.sp, ``make review-core`` (doc/runs/core.txt)
-     - schematic, slow_cold, 0.7 V: K side VDS 138 mV, IREF VSD 207 mV (low) and 145 mV (high),
-       against 4 UT = 94 mV: met
+     - schematic, slow_cold, 0.7 V: K side VDS 139 mV, IREF VSD 205 mV (low) and 143 mV (high),
+       against 4 UT = 94 mV: met (since the start-up closure's PMOS units)
    * - R2
      - REF pays the junction current of every bottom on it; an undriven REF would lose 30 to 65 %
        of the high range at ss, 70 C
@@ -40,8 +40,8 @@ recorded in doc/runs/. Each result names its run and netlist.
        by the row stability (netlist/mirror_array.spice)
      - benches/line_current.sp, ``make review-lines`` (doc/runs/line_current.txt); iout_hi in
        signoff run
-     - schematic, slow_hot, high range: REF's junctions 71.9 % of IREF, all fed by the follower
-       (206 nA); iout_hi 26.4 % worst (slow_cold, extracted array), met
+     - schematic, slow_hot, high range: REF's junctions 72.0 % of IREF, all fed by the follower;
+       iout_hi 24.0 % worst (slow_cold, extracted array), met
    * - R3
      - switched-out reference units with floating drains forward-bias their junctions; a drain
        switch carries 9/10 of IREF
@@ -49,8 +49,8 @@ recorded in doc/runs/. Each result names its run and netlist.
      - the nine switched bottoms have their own well REF9, joined to REF or held at VSS by
        range_sel; drains hard-wired (netlist/range_sel.spice)
      - benches/line_current.sp; function_all in signoff run
-     - schematic, slow_hot: REF9 at 210 mV (= REF) in the low range, 4 uV in the high;
-       function_all 26.4 % worst (extracted array), met
+     - schematic, slow_hot: REF9 at 210 mV (= REF) in the low range, 28 uV in the high;
+       function_all 24.1 % worst (extracted array), met
    * - R4
      - the cascode bias diodes forward-bias their junctions by all of CB, and one bias size
        cannot hold VDS(bottom) in both ranges
@@ -58,26 +58,26 @@ recorded in doc/runs/. Each result names its run and netlist.
      - a replica stack: a dense DT diode cascode on eight replica bottoms in triode; IBIAS x10
        with RANGE
      - benches/line_current.sp; benches/compliance.sp (signoff run)
-     - schematic: VDS(bottom) 108 to 171 mV over tt, slow_hot, fast_hot and both ranges; CB's
-       junctions take 24.2 % of IBIAS at slow_hot (at most 50 %); compliance 0.45 % worst
+     - schematic: VDS(bottom) 106 to 166 mV over tt, slow_hot, fast_hot and both ranges; CB's
+       junctions take 24.1 to 25.0 % of IBIAS at slow_hot (at most 50 %); compliance 0.45 % worst
        (extracted array), met
    * - R5
      - the DT pair is not free of the slope factor in BSIM4, and pays its own junctions
      - medium
      - lvt pair of 8 + 1 units of one bin; the current centred from simulation
      - benches/core.sp (doc/runs/core.txt); line_current (jng_pct)
-     - schematic: n_eff 1.07 to 1.14 over the corners (the pair at IREF since the start-up
+     - schematic: n_eff 1.07 to 1.13 over the corners (the pair at IREF since the start-up
        redesign); the pair's junctions are 4.4 % of the 1x side's current at slow_hot, over the
-       3 % budget: the accuracy rows carry it (iout_lo 25.7 %, met)
+       3 % budget: the accuracy rows carry it (iout_lo 24.1 %, met)
    * - R6
      - the start-up budget was computed at nominal current; slow_cold runs at 0.73 x
      - high
      - start-up by a PMOS-copy comparator and a held kick (netlist/startup.spice); REF charged by
        its driver
      - startup_settle and startup_dead at all four corners, both ramps, both ranges (signoff run)
-     - extracted array, six corners: startup_dead 0 in all 24 runs, met; startup_settle met by
-       every 1 ms ramp (0.26 % worst), missed by every 10 us ramp (4.1 to 20.0 %): open, in
-       signoff/pending (Design notes, Start-up settling)
+     - extracted array, six corners: startup_dead 0 in all 24 runs, met; startup_settle 0.40 %
+       worst after a 10 us ramp and 0.004 % after a 1 ms ramp since the start-up closure, met (every
+       10 us ramp missed it, 4.1 to 20.0 %, before the redesign; Design notes, Start-up settling)
    * - R7
      - the accuracy budget hid its binding cell and disagreed with the line budget
      - medium
@@ -103,7 +103,7 @@ recorded in doc/runs/. Each result names its run and netlist.
        measure/rout.py)
      - tests/test_measure_iv.py (known slope; 1e-3 noise refused); the rout bench prints +-50 and
        +-25 mV
-     - the two step sizes agree within 1 % at every corner; rout_hi 41.1 MOhm worst (slow_hot,
+     - the two step sizes agree within 1 % at every corner; rout_hi 40.6 MOhm worst (slow_hot,
        extracted array), met
    * - R10
      - no crossings were planned: ss, 70 C was no corner for several rows, ff at 0 C and 0.7 V
@@ -112,8 +112,9 @@ recorded in doc/runs/. Each result names its run and netlist.
      - slow_hot in the locked limits; a crossings target (benches/crossings.toml)
      - ``make crossings`` (doc/runs/crossings.txt): function, startup (10 us), compliance and
        stability at ff, ss with res low, ff with res high, sf and fs, cold and hot, at 0.7 V
-     - extracted array: every function, compliance, stability and startup_dead figure met at
-       every crossing; startup_settle missed at each (open, as at the corners); the runs found
+     - extracted array: every function, compliance, stability, startup_settle and startup_dead
+       figure met at every crossing since the start-up closure (startup_settle 0.63 % worst; three
+       of the 22 runs missed it before the closure); the runs found
        R15's case at sf, 0 C and a start-up released early at sf, 70 C (Design notes 24), both
        mended and kept as the corners sf_cold and sf_hot with the own row function_sf
    * - R11
@@ -128,7 +129,7 @@ recorded in doc/runs/. Each result names its run and netlist.
      - medium
      - the README and the datasheet's usage rules say to tie unused outputs to VDD
      - benches/open_output.sp in ``make crossings`` at slow_hot, fast_hot and tt at 70 C
-     - extracted array: with OUT4 at 0 V the other outputs move at most 0.20 % (slow_hot, low
+     - extracted array: with OUT4 at 0 V the other outputs move at most 0.19 % (slow_hot, low
        range), held to the compliance rows' 3 %
    * - R13
      - the vertical NPN under each DT source (n+ / p-well / deep n-well) draws current from VDD
@@ -168,9 +169,10 @@ recorded in doc/runs/. Each result names its run and netlist.
      - the inverter and PGB's pull-down are lvt (Design notes, note 19)
      - the function bench's range_up_settle_us and range_dn_settle_us at every corner (signoff
        run) and crossing (``make crossings``)
-     - before: 38.8 us at slow_cold and 81.8 us at sf, 0 C (a phase unsettled); now at most
-       16.4 us at the corners and 15.9 us at the crossings, extracted array; the case is kept as
-       the corner sf_cold with the own row function_sf (18.0 %, met)
+     - before: 38.8 us at slow_cold and 81.8 us at sf, 0 C (a phase unsettled); since the
+       start-up closure's wider pass gate at most 10.5 us at the corners (signoff run) and 11.3 us
+       at the crossings (``make crossings``), extracted array (16.4 and 15.9 us before it); the
+       case is kept as the corner sf_cold with the own row function_sf (14.6 %, met)
    * - R16
      - a planted fault in a drawn block's schematic changes nothing simulated
      - medium
@@ -178,21 +180,23 @@ recorded in doc/runs/. Each result names its run and netlist.
        and the core's in netlist/ptat_core.spice (schematics), the layout fault in
        layout/mirror_array.py with ``build = "make layout"``
      - faults check of both configurations (signoff run)
-     - startup_injector_on_ng and startup_ref_clamp_on_kb caught by startup_dead;
-       ref9_island_merged caught by LVS (REF and REF9 shorted); ptat_iref_unit_narrow (one IREF
-       mirror unit at the core units' W = 60, in ptat_core's netlist) caught by iout_lo at
-       slow_cold, and it moves the model's fitted n_0 (``make fault-model``,
-       doc/runs/fault_model.txt)
+     - startup_injector_on_ng caught by startup_dead; ref9_island_merged caught by LVS (REF and
+       REF9 shorted); ptat_iref_unit_narrow (the IREF unit's lower device at W = 50, the first
+       core's width, in ptat_core's netlist) caught by iout_lo at slow_cold, and it moves the
+       model's fitted n_0 (``make fault-model``, doc/runs/fault_model.txt). The REF clamp's fault
+       (startup_ref_clamp_on_kb) went with the clamp in the start-up closure
    * - R17
      - start-up settling is a budget for the chain (PG and the REF loop), not for each node
      - high
      - the start-up redesign budgets the chain (Design notes, Start-up settling): the core at IREF
-       for PG's constant, a thresholded kick, Cc pre-charged; the REF loop itself is unchanged
+       for PG's constant, a thresholded kick; the closure took PG's load off it (three identical
+       PMOS units) and made the REF loop two to four times faster (R25 to R29)
      - ``make stability-runs`` (doc/runs/stability.txt): the REF loop's UGF and phase margin on
        the extracted array; startup_settle (signoff run)
-     - extracted array, signoff run: UGF 23.7 to 45.8 kHz, phase margin 60.9 to 65.7 degrees;
-       startup_settle 3.00 % worst (slow_hot, high range, 10 us ramp; 20.0 % before the
-       redesign), open
+     - extracted array, signoff run: UGF 85 to 167 kHz, phase margin 66.2 to 80.0 degrees
+       (23.7 to 45.8 kHz, 60.9 to 65.7 before the closure); startup_settle 0.40 % worst
+       (slow_cold, high range, 10 us ramp; 3.00 % before the closure, 20.0 % before the
+       redesign), met
    * - R18
      - well capacitance counted twice once the array is extracted
      - medium
@@ -201,9 +205,10 @@ recorded in doc/runs/. Each result names its run and netlist.
        remainder and CDNW only the core's part (Design notes, note 21)
      - ``make well-caps`` (doc/runs/well_caps.txt), which fails if the netlist's remainder is off
        by over 5 %
-     - REF: kit 1436 fF, extracted REF-VDD 547 fF, CDREF 890 fF; REF9: 281, 96 and 180 fF;
-       every extracted capacitor on REF 1202 fF, against 1430 fF of explicit capacitance on REF in
-       the schematic before the array was drawn
+     - REF: kit 1436 fF, extracted REF-VDD 545 fF, remainder 891 fF against CDREF 890 fF; REF9:
+       281, 96 and 185 against 180 fF; every extracted capacitor on REF 754 fF since the closure's
+       redraw took the MIM's plate off REF (1202 fF before), against 1430 fF of explicit
+       capacitance on REF in the schematic before the array was drawn
    * - R19
      - the array's locked row has no configuration until the array is drawn
      - low
@@ -211,7 +216,7 @@ recorded in doc/runs/. Each result names its run and netlist.
        its items pending until the array was drawn
      - the lock check and the pending list in CI
      - lock passes in both configurations; array_compliance on the extracted array alone 0.68 %
-       worst (slow_hot), met
+       worst (slow_hot, high range), met, after the closure's redraw too
    * - R20
      - values.csv cannot name a figure's source
      - medium
@@ -229,39 +234,39 @@ recorded in doc/runs/. Each result names its run and netlist.
      - the REF loop is limited by the charge on Cc, not by its UGF: the follower is off until Cc
        holds its VGS, and only the sinks' share of IREF charges it
      - high
-     - while the kick runs, the start-up holds REF at VSS (XRC) and feeds DREF (XPCa, XPCb), so Cc
-       charges through the follower towards its VGS; Cc stays 8 pF (the array is not redrawn)
-     - the start-up bench's vcc_end_mv, vcc_5us_mv and vcc_final_mv, V(DREF) - V(REF) at the
-       ramp's end, 5 us later and settled, every corner, both ranges (signoff run)
-     - extracted array, 10 us ramp: 5 us after the ramp's end within 3 n UT (92 mV at 0 C) of its
-       settled value in every run (slow_cold 259 against 232 mV, sf_cold 161 against 192 mV);
-       at the ramp's end within it at tt, fast_hot and sf_hot and in slow_hot's high range: at slow_cold
-       (48, 50 mV against 232, 236) and sf_cold (27, 34 against 192, 195) the kick and the
-       pre-charge still run at the ramp's end, and at slow_hot (274, 276 against 167, 191) the
-       core overshoots; budget missed at the ramp's end, met 5 us later
+     - the redesign held REF at VSS (XRC) and fed DREF (XPCa, XPCb) while the kick ran; the
+       closure replaced that with a Cc of 1.75 pF behind a nulling resistor (R28), which IREF
+       charges within some 2 to 3 us of the release, and no clamp (R26)
+     - the start-up bench's vcc_end_mv, vcc_5us_mv, vcc_final_mv and vcc_end_nut, V(DREF) - V(REF)
+       at the ramp's end, 5 us later and settled, every corner, both ranges (signoff run)
+     - extracted array, 10 us ramp: at the ramp's end within 1.5 n UT of settled only at
+       fast_hot's and tt's high range (-8.0 to -0.2 n UT elsewhere: at the slow corners the kick
+       still runs then); 5 us later within 3 n UT (81 mV at 0 C) in 10 of the 12 runs, not at
+       slow_cold and sf_cold in the low range (91 against 233 mV, 71 against 193 mV). Budget
+       missed; the chain it served is met (startup_settle 0.40 % worst, R29)
    * - R22
      - the start-up detector had no threshold: its release was X's discharge, a timer
      - high
-     - a comparator of a degenerated DT replica on NG (W/L 33 at L = 2, R' = R in high_po)
-       against a full-scale PMOS copy of a core side on PG, powered from X (netlist/startup.spice)
+     - a comparator of a degenerated DT replica on NG (W/L 27 at L = 2 since the closure, 33
+       before; R' = R in high_po) against a full-scale PMOS copy of a core side on PG, powered
+       from X (netlist/startup.spice)
      - bench detector (``make detector``, doc/runs/detector.txt): the kick's gate K against a
        forced core current, 0.05 to 5 x, every corner of the sign-off
-     - one crossing at every corner, at 0.71 (tt), 0.76 (slow_cold), 0.79 (slow_hot), 0.66
-       (fast_hot), 0.82 (sf_cold) and 0.82 (sf_hot) of the settled core current: inside 0.6 to
-       0.85, met
+     - one crossing at every corner, at DETECTOR_FIGS of the settled core current: inside 0.6 to
+       0.85, met (0.66 to 0.82 with W/L 33; a replica of W/L 8 crossed at 0.06 to 0.11 and was
+       rejected, Design notes, note 37)
    * - R23
      - a smaller PG multiplies the kick's overshoot; the injector's drive spans two decades
      - high
-     - the kick ends at the comparator's threshold, W swinging in about 0.1 us; NG is lifted with
-       PG so that the core does not fall back at the release
+     - the kick ends at the comparator's threshold; NG is lifted with PG so that the core does not
+       fall back at the release; since the closure the kick is sized for the smaller PG (R30)
      - the start-up bench's i1_peak_over_final (each output's peak after the ramp's end over its
        final value), every corner and crossing (signoff run; ``make crossings``)
-     - extracted array, 10 us ramp: 1.4 to 1.6 x at fast_hot, 1.2 to 1.5 at sf_cold, 2.1 to 3.9 at
-       slow_cold, 2.3 to 2.9 at sf_hot, 4.0 to 5.2 at tt, 6.9 to 10.3 at slow_hot; every 1 ms
-       ramp 1.005 to 1.010; at the crossings (``make crossings``) 1.2 to 20.9 x, the largest at
-       the fast-NMOS crossings at 0 C (ff with low and with high resistors, fs). The 1.3 x budget is missed at
-       every corner after a 10 us ramp: the core runs on past the trip while NG catches up
-       (Design notes, Start-up settling)
+     - extracted array, 10 us ramp, since the closure: 1.00 to 1.03 x at the slow corners and
+       sf_cold, 1.01 to 1.10 at sf_hot, 1.19 to 1.22 at tt, 1.47 to 1.50 at fast_hot; every 1 ms
+       ramp 1.005 to 1.011; at the crossings 1.00 to 1.77 x (ff_rhigh_70c, low range). Within the
+       closure's 2 x (R29); the redesign's 1.3 x is exceeded at fast_hot and at three crossings
+       runs (1.2 to 20.9 x before the closure)
    * - R24
      - the plan's 2.5 us for PG had no lever within its allowances
      - high
@@ -273,4 +278,81 @@ recorded in doc/runs/. Each result names its run and netlist.
      - line_hi 4.15 % worst (sf_cold, margin 0.85 points; 4.27 % before), 3.87 % at slow_cold;
        line_lo 4.01 %; iq_lo 0.744 uA (0.535 before, allowance 0.75); PG's constant about 5.5 us at slow_cold from the
        core's relaxation, against the budget's 4 us: the 4 us resizes cost line_hi 0.4 to 1.1
-       points more than the margin allows
+       points more than the margin allows. Superseded by R25: PG 3.37 us, line_hi 3.88 %
+   * - R25
+     - the core's tail is set by a load that the core does not need: the IREF leg is half of PG's
+       4752 um2
+     - high
+     - the core's PMOS as three identical self-cascode units, one a side and one IREF (63/5 under
+       252/1): PG 1701 um2, 7.0 pF as the loop sees it; the IREF leg alone could not reach 3.5 us
+       (3.87 us with its gates on an ideal copy of PG: Design notes, note 36)
+     - the core bench's pg_tau_us, pg_g_us and pg_c_pf (a 1.5 nA step out of PG; ``make
+       review-core``, doc/runs/core.txt, which now includes sf_cold); the start-up
+       bench at the six corners (signoff run) and the crossings (``make crossings``); the line rows
+     - PG's constant 3.31 us at slow_cold, 3.35 us at sf_cold, 2.24 to 3.20 us at the other corners
+       (schematic, doc/runs/core.txt); 3.37 and 3.40 us on the extracted array (5.97 us before),
+       within 3.5 us; line_hi 3.88 %, line_lo 3.59 % (sign-off run, allowance 4.7 %);
+       startup_settle 0.40 % worst at the corners, 0.63 % at the crossings; met
+   * - R26
+     - REF starts from zero after the clamp
+     - high
+     - no clamp: REF follows the core through the faster REF loop (R28), and Cc charges from IREF;
+       a resistor pre-charge without the clamp over-drove the low range and was dropped (Design
+       notes, note 39)
+     - the start-up bench's ref_8us_nut, REF 8 us after the kick's release against its settled
+       value, every corner and crossing
+     - extracted array: within 0.07 n UT in 10 of the 12 10 us runs of the sign-off; -0.52 n UT at
+       slow_cold and -0.44 n UT at sf_cold, low range (REF starts low while Cc is uncharged);
+       -0.44 to +0.05 at the crossings. The 0.1 n UT budget is missed in those runs; the chain is
+       met (R29)
+   * - R27
+     - a true cascode on the IREF leg does not fit under DREF
+     - medium
+     - no cascode: the IREF unit is a self-cascode whose upper device b, twenty times its lower
+       device a, holds a near VDD; area and b's strength were traded against line
+     - the core bench's iref_vsd_hi_mv, iref_a_vsd_hi_mv and iref_b_vsd_hi_mv in the high range at
+       slow_cold, sf_cold and slow_hot (``make review-core``, doc/runs/core.txt)
+     - VSD of the IREF unit in the high range (schematic): 143 mV at slow_cold (a 100, b 43 mV),
+       214 mV at sf_cold (a 108, b 106), 226 mV at slow_hot (a 120, b 107); on the extracted array
+       134, 209 and 220 mV (136, 211 and 222 before the closure); the follower's current unchanged;
+       met, with no gate window to show
+   * - R28
+     - the REF loop's margin is limited by a pole outside its two-node equation
+     - high
+     - found by loading the candidates one at a time: the right-half-plane zero of Cc at
+       gm(leg) / Cc with REF's own pole (REF carries 10 to 12 pF); REF9 behind the pass gate a
+       secondary pole. Cc 1.75 pF with a 620 kOhm nulling resistor in series (high_po, drawn in
+       the array), the pass gate ten times wider (Design notes, note 35)
+     - the stability bench at slow_cold and ss_rlow_0c, low range, for each candidate and attempt
+       (Design notes, Start-up closure); the stability row (signoff run), ``make stability-runs``,
+       ``make crossings``
+     - extracted array: 66.2 to 80.0 deg at 85 to 167 kHz at the six corners, 58.6 deg least at
+       the crossings (ss_rlow_0c, low range), against 55 deg; met
+   * - R29
+     - the stage budgets, each met at its limit, missed the row
+     - high
+     - every stage derived back from the 1 % aim, and each printed beside settle_pct
+     - the start-up bench's release_after_ramp_us, pg_release_nut, vcc_end_nut, ref_8us_nut and
+       i<k>_peak_over_final, every corner and crossing
+     - the chain: 0.40 % worst at the corners, 0.63 % at the crossings, against the 1 % aim: met.
+       Stages: PG's constant and the outputs' peak within budget everywhere; PG at the release
+       within n UT ln 2 except tt (-1.21 n UT); REF 8 us after the release and Cc at the ramp's end
+       missed in some runs (R26, R21)
+   * - R30
+     - the fast-NMOS cold crossings were not aimed at, and a smaller PG worsens them
+     - high
+     - the kick sized for PG's 7 pF before the area came off: XI at L = 4 (some 0.1 V/us), the
+       replica at W/L 27, XIN at L = 16 so that NG does not lead at hot; no pre-charge to
+       over-charge Cc
+     - the start-up bench's peak and V(DREF) - V(REF) at ff_rhigh_0c, fs_0c and ss_rlow_0c for
+       each attempt, and ``make crossings``
+     - ff_rhigh_0c 0.49 % (peak 1.07 x), fs_0c 0.63 % (peak 1.12 x) after 2.30 and 2.36 %
+       (14.6 and 14.3 x) before; V(DREF) - V(REF) no longer above its settled value at the ramp's
+       end (it is below: R21); met
+   * - R31
+     - the levers cost more quiescent current than their allowance
+     - medium
+     - the ledger of every attempt in the design notes (Start-up closure, What was spent); no
+       sink units added, no bias branch
+     - the iq row at each attempt; the signoff run
+     - iq_lo 0.750 uA (0.744 before), against the 0.90 uA allowance and the 1 uA limit; met

@@ -1062,6 +1062,207 @@ The next step is in the drawn array: a REF driver whose loop does not depend on 
 follower with more current or a smaller Cc with its margin shown), and after it PG's area with a line
 fix that does not cost area (a cascode for IREF, not length).
 
+### Start-up closure (design review R25 to R31)
+
+After the redesign landed, three of the 24 sign-off runs missed (slow_hot 3.00 % high range and
+2.50 % low, sf_cold 2.49 % low) and three of the 22 runs of make crossings (ff_rhigh_0c and fs_0c
+high range, sf_0c low). The closure met the row everywhere: 0.40 % worst (slow_cold, high range)
+in the sign-off run and 0.63 % worst on the schematic array at the three crossings below, against
+the 1 % aim.
+
+**Looking first.** The start-up bench of the landed netlists, copied to save PG, NG, the start-up's
+K and X, DREF and REF, run directly in ngspice with the sign-off's kit sections and the extracted
+array, 10 us ramp (times from the ramp's end; "final" is the run's end):
+- slow_hot, high range: K high from -2 us to +0.55 us; at the release PG 279 mV against 328 final
+  (1.4 n UT past it), NG 265 against 272 mV. REF was held at VSS while the pre-charge ran, so
+  V(DREF) - V(REF) stood at 376 mV against 191 settled; REF jumped to 415 mV at +1 us and the
+  outputs to 6.0 x. REF was back by +4 us; PG then crept up with some 6 us (322 mV at +10 us, 1.128 x;
+  327 mV at +20 us, 3.0 %).
+- sf_cold (sf_0c), low range: K high from -1 to +1.05 us. The clamp pulled REF from 193 mV to VSS at
+  the ramp's end and Cc pulled DREF down with it: V(DREF) - V(REF) 27 mV at the ramp's end, 64 mV at
+  the release (192 settled). The core was settled by +4 us, but REF rose from zero with Cc charged
+  only by IREF: 53 mV at +1.5 us, 166 at +4, 231 at +10 (0.93 x), overshooting to 1.22 x at +12 us;
+  2.5 % at +20 us.
+- ff_rhigh_0c, high range: K high from -2 to -0.23 us; the pre-charge drove DREF to 665 to 690 mV
+  with REF held at 2 mV, 332 mV across Cc at the ramp's end (199 settled); released, REF reached
+  358 mV (234 final) and the outputs 6.6 x at the ramp's end, 10.1 x 0.5 us later.
+- fs_0c, high range: K high from -2 to +0.93 us; the clamp could not hold REF against the follower,
+  which the pre-charge drove with 455 mV across Cc (246 settled): REF 231 mV at the ramp's end, 420 mV
+  after the release, outputs 10.6 x at +1 us.
+
+**The REF loop's limiting pole** (design review R28; note 35). Stability bench at slow_cold and
+ss_rlow_0c, low range, schematic array, phase margin (deg) / UGF (kHz), one candidate at a time:
+
+| change | slow_cold | ss_rlow_0c |
+|---|---|---|
+| none (as landed) | 65.3 / 25.0 | 59.5 / 43.6 |
+| pass gate ideal (1 Ohm from REF to REF9) | 67.0 / 24.3 | 64.4 / 40.5 |
+| +1 pF on REF9 | 63.7 / 25.3 | 56.3 / 44.8 |
+| CB frozen (200 pF) | 66.2 / 25.1 | 60.9 / 43.6 |
+| +2 pF on CB | 65.5 / 24.9 | 60.0 / 43.2 |
+| the follower's junctions removed | 64.9 / 25.3 | 59.1 / 44.2 |
+| +0.5 pF from DREF to VDD | 65.3 / 24.3 | 59.7 / 41.9 |
+| an ideal resistor in series with Cc: 100, 200, 400 kOhm | 73.0, 80.5, 95.0 | 69.9, 79.6, 97.5 |
+| R28's case (Cc halved, sinks doubled) | 46.0 / 67.7 | 24.8 / 125.4 |
+| the same with the pass gate 10 x and 200 kOhm in series with Cc | 71.2 | 69.9 |
+
+REF9 through the pass gate is a real pole (320 kHz at slow_cold, 180 kHz at ss_rlow_0c), but not the
+one that limits: that is the right-half-plane zero of Cc at gm(leg) / Cc (80 kHz and 105 to 110 kHz
+with 8 pF) with REF's own pole at 120 to 180 kHz, REF carrying 10 to 12 pF. REF's pole, read from the
+loop's excess phase with Cc 2 pF and the wide pass gate: 118 / 147 kHz, 108 / 136 kHz with 1 pF more
+on REF, 84 kHz at slow_cold with 5 pF more.
+
+**The chain's budget for the closure**, from the plan's table (architecture, Start-up closure;
+design review R29), each stage at its worst corner; "as built" is the sign-off run (extracted array)
+unless it says otherwise:
+
+| stage | capacitance | current | constant or figure, worst corner | budget | as built |
+|---|---|---|---|---|---|
+| PG's closed-loop constant, C(PG) n UT / ((1 - T) I) | 12.5 pF as the loop saw it (10.25 of PG's own; 4.8 the sides, 4.4 the IREF leg, the rest NG's lag); now 7.0 pF (4.2 own) | the diode side: 154 nA (slow_cold), 172 nA (sf_cold); 1 - T 0.65 | 5.97 us, now 3.37 us (slow_cold) and 3.40 us (sf_cold) | <= 3.5 us | 2.25 to 3.40 us over the six corners and three crossings (core bench, pg_tau_us, extracted array) |
+| PG at the kick's release | PG 7.0 pF; NG 4.4 pF | XI: about 0.7 uA at slow_cold (L = 4), W's delay 0.1 to 0.3 us | PG moves some 0.1 V/us, 3 n UT/us | within n UT ln 2 (0.69) | -1.21 to -0.11 n UT: tt -1.21, sf_hot -0.69, the rest -0.53 or nearer (pg_release_nut) |
+| V(DREF) - V(REF) at the ramp's end | Cc 1.75 pF behind Rz, DREF 0.9 pF | IREF, once the core runs | Rz Cc 1.1 us; 230 mV in some 2.3 us at 150 nA | within 1.5 n UT | missed at most 10 us runs (-8.0 to -0.2 n UT, vcc_end_nut): at the slow corners the kick still runs at the ramp's end (0.1 to 3.3 us after it), and no pre-charge is left (note 39) |
+| REF 8 us after the release | REF 10 to 12 pF | the follower and sinks, 85 to 95 nA | closed-loop constant 1.2 to 1.6 us at the cold corners (schematic array) | within 0.1 n UT | within 0.07 n UT in 10 of the 12 10 us runs; -0.52 (slow_cold, low range) and -0.44 n UT (sf_cold, low range): REF starts low when Cc is not yet charged, and catches up by 20 us (ref_8us_nut) |
+| REF loop | REF 10 to 12 pF; Cc 1.75 pF; Rz 620 kOhm | leg IREF, follower 85 to 95 nA | the zero at gm(leg)/Cc and REF's pole (above) | phase margin >= 55 deg at every corner and crossing | 66.2 to 80.0 deg at 85 to 167 kHz over the six corners (sign-off run); 58.6 deg least at the crossings (ss_rlow_0c, low range; make crossings) |
+| outputs after the ramp's end | | | | peak <= 2 x final | 1.00 to 1.50 x (i<k>_peak_over_final) |
+| the chain | | | | <= 1 % at the ramp's end + 20 us | 0.04 to 0.40 % (10 us), 0.0002 to 0.004 % (1 ms) |
+
+Two stage budgets are missed where the chain is not: Cc's charge at the ramp's end, and REF 8 us
+after the release at the two cold corners in the low range. Both follow from leaving REF to the loop
+with Cc uncharged while the core is still below its threshold; the stages were derived (R29) for an
+8 pF Cc and a 24 to 46 kHz loop, each met at its limit, and the 3.4 us PG and the 1.2 to 1.6 us REF
+loop leave the chain at 0.40 % worst. PG's release is over its budget at tt (-1.21 n UT, its kick ending while the supply still ramps) and,
+by 0.001 n UT, at sf_hot.
+
+**Attempts.** Each with its figures at the six corners and ff_rhigh_0c, fs_0c and ss_rlow_0c: settle
+after a 10 us ramp, low / high range; the peak after the ramp's end over final (worst output); PG at
+the kick's release (pg_release_nut); V(DREF) - V(REF) at the ramp's end (settled); REF 8 us after the
+release (ref_8us_nut); the worst 1 ms ramp where it was run; dead outputs; the phase margin (low /
+high range); line (low / high). All are `signoff sim` runs of the whole generator.
+
+**Attempt 1: the REF driver** (Cc 1.75 pF with a 620 kOhm nulling resistor, the pass gate 10 x
+wider; the landed core and start-up, its clamp and pre-charge included; schematic array; iq_lo
+0.743 uA). The loop is two to four times faster and keeps 59.4 deg at ss_rlow_0c, but the landed
+pre-charge, sized for 8 pF, now drives DREF near VDD through the small Cc: at release REF stands
+well above final and the outputs peak at up to 17.5 x; slow_cold's low range, slow_hot and
+ff_rhigh_0c's high range still miss.
+
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.14 / 1.10 | 6.23 / 3.34 | -1.61 / -1.59 | -250 / -120 (188 / 190) | -0.21 / -0.05 | - | 0 | 69.8 / 72.2 | 2.45 / 2.61 |
+| slow_cold | 2.14 / 1.62 | 10.72 / 6.18 | -0.89 / -0.88 | 324 / 326 (229 / 230) | -0.32 / +0.01 | - | 0 | 70.6 / 74.2 | 3.16 / 3.68 |
+| slow_hot | 2.21 / 2.34 | 6.38 / 6.19 | -1.29 / -1.29 | 423 / 423 (165 / 188) | -0.05 / +0.16 | - | 0 | 73.4 / 82.1 | 2.39 / 2.63 |
+| fast_hot | 0.39 / 0.41 | 1.68 / 1.16 | -0.76 / -0.75 | -142 / 114 (134 / 148) | -0.25 / +0.11 | - | 0 | 67.6 / 73.1 | 2.07 / 2.16 |
+| sf_cold | 1.49 / 1.23 | 8.27 / 3.82 | -1.31 / -1.31 | 191 / 199 (191 / 192) | -0.31 / +0.02 | - | 0 | 69.3 / 70.9 | 4.00 / 4.13 |
+| sf_hot | 0.97 / 1.00 | 9.01 / 6.77 | -1.21 / -1.22 | 111 / -139 (123 / 137) | -0.25 / +0.05 | - | 0 | 72.0 / 76.3 | 2.34 / 2.42 |
+| ff_rhigh_0c | 0.46 / 2.11 | 17.51 / 10.80 | -1.44 / -1.44 | 136 / 120 (194 / 196) | -0.20 / -0.14 | - | 0 | 74.1 / 75.4 | 2.54 / 2.67 |
+| fs_0c | 1.96 / 1.96 | 12.69 / 4.83 | -1.20 / -1.19 | 452 / 452 (239 / 240) | -0.21 / +0.13 | - | 0 | 67.3 / 71.1 | 2.72 / 3.74 |
+| ss_rlow_0c | 0.51 / 0.59 | 8.90 / 4.83 | -0.52 / -0.50 | 333 / 336 (237 / 238) | -0.41 / -0.00 | - | 0 | 59.4 / 66.7 | 3.36 / 4.27 |
+
+**Attempt 2: PG's load** (three identical self-cascode units 63/5 over 252/1; the landed start-up
+and array, extracted; iq_lo 0.750 uA). PG's constant falls from 5.97 to 3.37 us and slow_hot is met,
+but the kick, sized for the old PG, now ends 2 n UT past final at the cold corners, Cc holds 55 of
+237 mV at the ramp's end (slow_cold, high range), and slow_cold's high range reads 6.78 %.
+
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.07 / 0.10 | 2.06 / 2.41 | -1.68 / -1.68 | 242 / 244 (190 / 195) | +0.11 / +0.13 | - | 0 | 65.6 / 63.5 | 2.13 / 2.38 |
+| slow_cold | 2.03 / 6.78 | 1.34 / 1.39 | -2.03 / -2.03 | 53 / 55 (233 / 237) | -0.67 / -1.93 | - | 0 | 64.3 / 65.6 | 2.82 / 3.88 |
+| slow_hot | 0.01 / 0.28 | 2.29 / 2.16 | -1.50 / -1.49 | 209 / 221 (168 / 192) | +0.13 / +0.11 | - | 0 | 64.8 / 61.1 | 1.93 / 2.33 |
+| fast_hot | 0.17 / 0.05 | 1.49 / 1.38 | -0.59 / -0.61 | 80 / 128 (134 / 149) | -0.20 / -0.07 | - | 0 | 64.1 / 60.9 | 1.77 / 1.88 |
+| sf_cold | 1.99 / 0.53 | 1.11 / 1.33 | -2.14 / -2.14 | 33 / 40 (193 / 196) | -0.48 / -0.94 | - | 0 | 65.2 / 63.3 | 3.59 / 3.76 |
+| sf_hot | 0.01 / 0.08 | 1.29 / 1.63 | -1.24 / -1.24 | 108 / 144 (123 / 138) | +0.20 / +0.17 | - | 0 | 65.6 / 62.2 | 2.02 / 2.10 |
+| ff_rhigh_0c | 0.50 / 0.22 | 1.51 / 1.75 | -1.52 / -1.52 | 190 / 192 (196 / 200) | +0.38 / +0.61 | - | 0 | 66.3 / 64.5 | 2.25 / 2.43 |
+| fs_0c | 0.50 / 0.74 | 13.59 / 14.38 | -1.07 / -1.05 | 385 / 367 (244 / 247) | -0.22 / -0.13 | - | 0 | 65.0 / 66.1 | 2.58 / 4.74 |
+| ss_rlow_0c | 1.13 / 0.28 | 2.91 / 1.66 | -1.61 / -1.61 | 71 / 74 (241 / 244) | +1.09 / +0.57 | - | 0 | 58.1 / 64.5 | 3.04 / 4.91 |
+
+**Attempt 3: both, REF left free, and a replica of W/L 8** (no clamp and no pre-charge; the
+comparator's replica W/L 8, the redesign's kick; schematic array; iq_lo 0.749 uA). Every run within
+0.17 %; rejected because the comparator's DC crossing fell to 0.06 to 0.11 of the core current, below
+the detector bench's 0.05 at slow_cold and fast_hot (note 37).
+
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.04 / 0.03 | 1.01 / 1.23 | +0.01 / +0.01 | 148 / 210 (189 / 191) | +0.01 / +0.01 | 0.000 | 0 | 69.6 / 72.2 | 2.14 / 2.33 |
+| slow_cold | 0.01 / 0.01 | 1.00 / 1.09 | -0.63 / -0.61 | 72 / 70 (230 / 231) | -0.06 / +0.07 | 0.003 | 0 | 70.2 / 74.3 | 2.82 / 3.60 |
+| slow_hot | 0.03 / 0.00 | 1.00 / 1.03 | +0.04 / +0.03 | 126 / 161 (166 / 189) | -0.01 / -0.01 | 0.002 | 0 | 73.0 / 81.7 | 2.09 / 2.36 |
+| fast_hot | 0.01 / 0.01 | 1.28 / 1.37 | +1.08 / +1.09 | 96 / 144 (135 / 149) | +0.01 / +0.04 | 0.000 | 0 | 67.3 / 73.1 | 1.80 / 1.89 |
+| sf_cold | 0.10 / 0.11 | 1.00 / 1.04 | -0.34 / -0.31 | 123 / 137 (191 / 193) | -0.07 / -0.04 | 0.004 | 0 | 68.9 / 70.7 | 3.58 / 3.72 |
+| sf_hot | 0.01 / 0.01 | 1.00 / 1.05 | +0.49 / +0.51 | 62 / 153 (124 / 138) | -0.02 / -0.01 | 0.000 | 0 | 71.5 / 76.0 | 2.04 / 2.11 |
+| ff_rhigh_0c | 0.10 / 0.10 | 1.00 / 1.04 | +0.55 / +0.51 | 100 / 129 (195 / 197) | -0.35 / +0.05 | - | 0 | 74.2 / 75.8 | 2.24 / 2.40 |
+| fs_0c | 0.17 / 0.16 | 1.05 / 1.17 | -0.00 / -0.01 | 154 / 129 (240 / 241) | +0.03 / +0.03 | - | 0 | 67.5 / 72.0 | 2.52 / 4.17 |
+| ss_rlow_0c | 0.11 / 0.10 | 1.01 / 1.13 | -0.21 / -0.22 | 85 / 83 (238 / 239) | -0.04 / -0.06 | - | 0 | 58.9 / 67.1 | 3.04 / 4.41 |
+
+Between attempts 3 and 4, the kick alone (both changes above, REF free, schematic array, low range,
+seven to nine corners of the nine), read from the saved waveforms: PG at the release against its
+final value, in n UT, positive past final (more current), and the worst settle of those runs:
+
+| replica W/L | XI | XIN | PG at the release (n UT) | worst settle, 10 us, low range | DC crossing (make detector's bench) |
+|---|---|---|---|---|---|
+| 33 | L = 0.7 | L = 8 | +0.42 to +1.91 | 0.99 % (slow_cold) | 0.66 to 0.82 (as landed) |
+| 33 | switch and 470 kOhm | L = 8 | +0.40 to +2.57 | 0.97 % | |
+| 33 | L = 4 | L = 8 | +0.06 to +1.54 | 0.58 % | |
+| 22 | switch and 300 kOhm | L = 8 | +0.01 to +2.19 | 0.67 % | |
+| 22 | L = 4 | L = 8 | -0.27 to +1.18 | 0.47 % | |
+| 33 | L = 8 | L = 8 | -0.32 to +1.36 | 0.59 % | |
+| 25 | L = 6 | L = 8 | -0.42 to +1.32 | 0.54 % | |
+| 25 | L = 6 | L = 16 | -0.60 to +1.15 | 1.47 % (slow_cold) | |
+| 22 | L = 4 | L = 16 | -0.40 to +1.02 | 0.63 % | 0.51 to 0.61: below R22's window |
+| 22 | L = 4 | L = 12 | -0.36 to +1.07 | 0.51 % | |
+| **27** | **L = 4** | **L = 16** | **-0.23 to +1.21** | **0.63 %** | **0.60 to 0.71** |
+
+A resistor in the injector's source (a current of PG / R) made the kick corner-steady but slow where
+PG sits low (slow_cold released 4 to 9 us after the ramp with 200 kOhm and the larger PG); the
+tt run ends past final in every variant, its kick ending while the supply still ramps.
+
+**Attempt 4, built: the replica at W/L 27, XI at L = 4, XIN at L = 16** (schematic array; iq_lo
+0.749 uA). The sign-off run's figures on the drawn array are in the chain's budget above and in the
+README.
+
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.13 / 0.12 | 1.07 / 1.35 | -1.21 / -1.21 | 176 / 213 (189 / 191) | +0.03 / +0.03 | 0.001 | 0 | 69.6 / 72.2 | 2.14 / 2.33 |
+| slow_cold | 0.30 / 0.38 | 1.01 / 1.05 | -0.11 / -0.11 | 65 / 62 (230 / 231) | -0.12 / +0.05 | 0.004 | 0 | 70.2 / 74.3 | 2.82 / 3.60 |
+| slow_hot | 0.17 / 0.16 | 1.01 / 1.06 | -0.53 / -0.52 | 74 / 60 (166 / 189) | +0.01 / +0.01 | 0.002 | 0 | 73.0 / 81.7 | 2.09 / 2.36 |
+| fast_hot | 0.04 / 0.04 | 1.44 / 1.41 | -0.35 / -0.35 | 101 / 142 (135 / 149) | +0.02 / +0.03 | 0.000 | 0 | 67.3 / 73.1 | 1.79 / 1.89 |
+| sf_cold | 0.10 / 0.09 | 1.00 / 1.02 | -0.32 / -0.32 | 61 / 58 (191 / 193) | -0.06 / -0.05 | 0.004 | 0 | 68.9 / 70.7 | 3.58 / 3.72 |
+| sf_hot | 0.08 / 0.08 | 1.22 / 1.18 | -0.69 / -0.70 | 72 / 95 (124 / 138) | +0.01 / +0.01 | 0.000 | 0 | 71.5 / 76.0 | 2.03 / 2.11 |
+| ff_rhigh_0c | 0.49 / 0.49 | 1.01 / 1.12 | -0.99 / -0.99 | 88 / 63 (195 / 197) | -0.01 / +0.02 | - | 0 | 74.2 / 75.8 | 2.24 / 2.40 |
+| fs_0c | 0.63 / 0.61 | 1.07 / 1.20 | -0.52 / -0.52 | 76 / 71 (240 / 241) | +0.01 / +0.01 | - | 0 | 67.5 / 72.0 | 2.52 / 4.17 |
+| ss_rlow_0c | 0.48 / 0.47 | 1.00 / 1.07 | +0.23 / +0.23 | 73 / 71 (238 / 239) | -0.06 / -0.08 | - | 0 | 58.9 / 67.1 | 3.04 / 4.41 |
+
+**Attempt 5: a resistor pre-charge of Cc** (attempt 4 with 1 MOhm from VDD into DREF through the
+two stacked switches while K is high; schematic array). Cc near its settled value at the ramp's end
+at the cold corners, but the low range over-driven (note 39); dropped.
+
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.61 / 0.08 | 9.42 / 2.66 | -1.21 / -1.21 | -220 / 129 (189 / 191) | -0.34 / +0.02 | - | 0 | - / - | - / - |
+| slow_cold | 22.75 / 0.35 | 4.72 / 1.79 | -0.10 / -0.11 | 209 / 206 (230 / 231) | -0.49 / -0.23 | - | 0 | - / - | - / - |
+| slow_hot | 0.11 / 0.13 | 3.60 / 2.72 | -0.52 / -0.53 | 255 / 246 (166 / 189) | -0.38 / +0.01 | - | 0 | - / - | - / - |
+| fast_hot | 0.04 / 0.04 | 1.46 / 1.29 | -0.35 / -0.35 | -112 / 146 (135 / 149) | -0.34 / +0.03 | - | 0 | - / - | - / - |
+| sf_cold | 0.55 / 0.03 | 4.90 / 1.64 | -0.32 / -0.33 | 186 / 184 (191 / 193) | -0.48 / -0.13 | - | 0 | - / - | - / - |
+| sf_hot | 0.06 / 0.08 | 6.23 / 4.33 | -0.70 / -0.70 | 244 / 114 (124 / 138) | -0.37 / -0.00 | - | 0 | - / - | - / - |
+| ff_rhigh_0c | 0.22 / 0.43 | 7.87 / 1.79 | -0.98 / -0.99 | 271 / 239 (195 / 197) | -0.36 / -0.02 | - | 0 | - / - | - / - |
+| fs_0c | 0.83 / 0.55 | 6.08 / 1.42 | -0.47 / -0.47 | 275 / 271 (240 / 241) | -0.38 / -0.01 | - | 0 | - / - | - / - |
+| ss_rlow_0c | 0.67 / 0.23 | 3.95 / 3.07 | +0.23 / +0.22 | 236 / 234 (238 / 239) | -0.51 / -0.53 | - | 0 | - / - | - / - |
+
+
+**What was spent** (the allowances' ledger, design review R31; the specification's limits stay):
+
+| figure | allowance | as landed | attempt 1 (REF loop) | attempt 2 (PG's load) | built (sign-off run) |
+|---|---|---|---|---|---|
+| iq_lo (typical) | 0.90 uA | 0.744 uA | 0.743 uA (no DC path added) | 0.750 uA | 0.750 uA |
+| line_lo, line_hi, six corners | 4.7 % | 4.01 / 4.15 % | 4.00 / 4.13 % | 3.59 / 3.88 % | 3.59 / 3.88 % (sf_cold / slow_cold) |
+| iout_lo, iout_hi, function_all | 30 % | 26.4 % | not run | 24.35 % (tt, slow_cold, fast_hot grids) | 24.1 % (fast_hot) / 24.0 % (slow_cold) / 24.1 % |
+| mismatch_lo | 1.5 % | 1.27 % | not run | not run | 1.13 % |
+| stability, every corner and crossing | 55 deg | 58.5 deg | 59.4 deg (schematic) | 58.1 deg | 66.2 deg at the corners; 58.6 deg at the crossings |
+| range change | 20 us | 16.4 us | 6.7 / 11.1 us at slow_cold (schematic) | not run | 3.5 to 6.8 us rising, 7.9 to 10.5 us falling |
+| 1 ms ramp, startup_dead | met | met | not run / met | not run / met | 0.004 % worst; no dead output |
+
+Line at the crossings, which no allowance covers and the specification's 5 % does: 4.41 % (ss_rlow_0c)
+and 4.17 % (fs_0c), high range, on the schematic array, 4.91 and 4.74 % on the drawn array before its
+redraw (attempt 2).
+
 ### The first start-up's attempts (before the redesign)
 
 Direct ngspice runs of the whole generator's schematic, low range, 10 us ramp, output at 30 us
