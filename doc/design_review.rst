@@ -252,7 +252,8 @@ recorded in doc/runs/. Each result names its run and netlist.
        from X (netlist/startup.spice)
      - bench detector (``make detector``, doc/runs/detector.txt): the kick's gate K against a
        forced core current, 0.05 to 5 x, every corner of the sign-off
-     - one crossing at every corner, at DETECTOR_FIGS of the settled core current: inside 0.6 to
+     - one crossing at every corner, at 0.65 (tt), 0.66 (slow_cold), 0.70 (slow_hot), 0.60
+       (fast_hot), 0.71 (sf_cold) and 0.71 (sf_hot) of the settled core current: inside 0.6 to
        0.85, met (0.66 to 0.82 with W/L 33; a replica of W/L 8 crossed at 0.06 to 0.11 and was
        rejected, Design notes, note 37)
    * - R23

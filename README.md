@@ -12,9 +12,10 @@ array is drawn (layout/mirror_array.py), clean in both DRC decks, matched by LVS
 every whole-generator row simulates Magic's extraction of it, with the core, the start-up and the
 range selector as schematics. A Python model (model/) predicts each output's current from its
 equations, with parameters fitted per corner from block runs, and agrees with the transistors
-within 0.75 %. The datasheet is doc/datasheet.md, generated from the sign-off run and the model.
-Still open: start-up settling after a 10 us ramp, 3.00 % against 2 % at its worst run after the
-start-up's redesign ([What is open](#what-is-open)).
+within MODEL_WORST. The datasheet is doc/datasheet.md, generated from the sign-off run and the model.
+Every row of the specification is met in `signoff run` of both configurations, which ends SIGNOFF
+PASS; start-up settling, the last row to close, reads 0.40 % against 2 % at its worst run
+([Results](#results)).
 
 ## Block diagram
 
@@ -23,12 +24,12 @@ start-up's redesign ([What is open](#what-is-open)).
  ┌─────┴─────┐ NG, PG  ┌┴────────────────────┐ IREF  ┌┴──────────────────────────────────────┐│
  │ startup   │◀──────▶│ ptat_core            │──────▶│ mirror_array                           │├─▶ OUT1
  │ replica on│        │ DT lvt pair 1:8,     │ IBIAS │  reference leg: 1 + 9 stacks (DREF)    │├─▶ OUT2
- │ NG against│        │ R = xhigh_po+high_po │──────▶│  REF follower from DREF, Cc across it  │├─▶ OUT3
- │ a copy on │        │ self-cascode PMOS lvt│       │  cascode bias: replica diode on        │└─▶ OUT4
- │ PG; kicks │        │ each side at IREF    │       │  replica bottoms; 4 x 10 output stacks │
- │ PG and NG,│        └─────────▲────────────┘       │                                        │
- │ charges Cc│──────────────────┼── DREF, REF ──────▶│                                        │
- └───────────┘             PGB  │ (9 IBIAS units'    └───────▲──────────────▲─────────────────┘
+ │ NG against│        │ R = xhigh_po+high_po │──────▶│  REF follower from DREF, Cc + Rz across│├─▶ OUT3
+ │ a copy on │        │ three identical self-│       │  cascode bias: replica diode on        │└─▶ OUT4
+ │ PG; kicks │        │ cascode PMOS lvt     │       │  replica bottoms; 4 x 10 output stacks │
+ │ PG and NG │        │ units: 2 sides, IREF │       │                                        │
+ └───────────┘        └─────────▲────────────┘       │                                        │
+                           PGB  │ (9 IBIAS units'    └───────▲──────────────▲─────────────────┘
                                 │  sources)             REF9 │          REF │
  RANGE ─▶ ┌───────────┐─────────┘                            │              │
           │ range_sel │──────────────────────────────────────┴──────────────┘
@@ -42,10 +43,10 @@ switch gates, wells and bias sources, never a drain.
 
 | block | file | what it does |
 |---|---|---|
-| ptat_core | netlist/ptat_core.spice | subthreshold beta multiplier, DT nfet_01v8_lvt pair 1:8 in one p-well, R = res_xhigh_po + res_high_po (1 : 4.6, first-order TC near 0), self-cascode pfet_01v8_lvt mirror with each side at IREF and a one-to-one IREF copy at longer L, 1 pF on NG against supply-ramp coupling; IREF, IBIAS (schematic) |
-| startup | netlist/startup.spice | comparator: a degenerated DT replica on NG against a full-scale PMOS copy of a side on PG, powered from a power-on node; below 0.66 to 0.82 of the core current it pulls PG down, lifts NG, holds REF at VSS and charges the REF driver's Cc (schematic) |
-| range_sel | netlist/range_sel.spice | lvt RANGE inverter; REF-REF9 pass gate and REF9 pull-down; PGB driver (sources of the nine switched IBIAS units); ports VDD VSS RANGE PGB REF REF9 (schematic) |
-| mirror_array | netlist/mirror_array.spice, layout/mirror_array.py | reference leg, REF line driver (DT follower, compensated), replica cascode bias, 4 x 10 output stacks; drawn, 86.6 x 97.0 um |
+| ptat_core | netlist/ptat_core.spice | subthreshold beta multiplier, DT nfet_01v8_lvt pair 1:8 in one p-well, R = res_xhigh_po + res_high_po (1 : 4.6, first-order TC near 0), pfet_01v8_lvt mirror of three identical self-cascode units (63/5 under 252/1: each side at IREF, and IREF a one-to-one copy), PG 1701 um2 relaxing in 3.4 us at most, 1 pF on NG against supply-ramp coupling; IREF, IBIAS (schematic) |
+| startup | netlist/startup.spice | comparator: a degenerated DT replica on NG against a full-scale PMOS copy of a side on PG, powered from a power-on node; below 0.60 to 0.71 of the core current it pulls PG down and lifts NG, a kick sized for PG's 7 pF; ports VDD VSS NG PG (schematic) |
+| range_sel | netlist/range_sel.spice | lvt RANGE inverter; REF-REF9 pass gate (W/L 570 each way) and REF9 pull-down; PGB driver (sources of the nine switched IBIAS units); ports VDD VSS RANGE PGB REF REF9 (schematic) |
+| mirror_array | netlist/mirror_array.spice, layout/mirror_array.py | reference leg, REF line driver (DT follower, compensated by 1.75 pF in series with a 620 kOhm nulling resistor), replica cascode bias, 4 x 10 output stacks; drawn, 92.7 x 97.0 um |
 | biasgen (top) | netlist/biasgen.spice | wires the blocks, with wire loads between blocks and the well junctions that the extraction lacks |
 
 How each block works, and each design failure met with its cause and fix: doc/design-notes.md.
@@ -59,10 +60,11 @@ One deep n-well under the array with a VDD n-well ring, four isolated p-well isl
 CB, IREF) divided by n-well strips, each unit's p-tap tied to its gate line, a VSS p-tap ring
 outside. The 40 output bottoms sit in common centroid around the reference leg's live bottom,
 with the eight replica bottoms in the ring next to it and a ring of dummies; the cascodes repeat
-the map; the 8 pF MIM lies over the REF array. 8406 um2. Checks, all `signoff run
-signoff/mirror_array.toml`: DRC zero in KLayout's deck and in Magic's full rules, LVS matched (116
-devices, 10 ports), C-only extraction (3019 fF of wiring), and the row array_compliance on the
-extracted array alone. The picture is generated by layout/plot_layout.py (`make layout-png`).
+the map; the REF driver's 1.75 pF MIM lies over the REF array's corner, and its 620 kOhm nulling
+resistor is a res_high_po serpentine beside the array, outside the deep n-well. 8994 um2. Checks,
+all `signoff run signoff/mirror_array.toml`: DRC zero in KLayout's deck and in Magic's full rules,
+LVS matched (117 devices, 10 ports), C-only extraction (2664 fF of wiring), the row
+array_compliance on the extracted array alone, and the planted layout fault caught by LVS. The picture is generated by layout/plot_layout.py (`make layout-png`).
 
 ## Results
 
@@ -79,29 +81,29 @@ the row; the margin is against the specification's limit.
 
 | row | limit | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|
-| function_tt: output error from nominal, low, high, low range | <= 35 % | 7.35 % | tt | 27.6 points | met | extracted array |
-| function_all: the same at every corner | <= 35 % | 26.4 % | slow_cold | 8.6 points | met | extracted array |
-| iout_lo: 200 nA, across supply, temperature, corner | <= 35 % | 25.7 % | slow_cold, 0 C, 0.7 V | 9.3 points | met | extracted array |
-| iout_hi: 2 uA, across supply, temperature, corner | <= 35 % | 26.4 % | slow_cold, 0 C, 0.7 V | 8.6 points | met | extracted array |
-| compliance_lo: I(250 mV) against I(0.5 V) | <= 3 % | 0.45 % | slow_hot | 2.6 points | met | extracted array |
+| function_tt: output error from nominal, low, high, low range | <= 35 % | 4.26 % | tt | 30.7 points | met | extracted array |
+| function_all: the same at every corner | <= 35 % | 24.1 % | fast_hot | 10.9 points | met | extracted array |
+| iout_lo: 200 nA, across supply, temperature, corner | <= 35 % | 24.1 % | fast_hot, 70 C, 0.9 V | 10.9 points | met | extracted array |
+| iout_hi: 2 uA, across supply, temperature, corner | <= 35 % | 24.0 % | slow_cold, 0 C, 0.7 V | 11.0 points | met | extracted array |
+| compliance_lo: I(250 mV) against I(0.5 V) | <= 3 % | 0.45 % | slow_hot | 2.5 points | met | extracted array |
 | compliance_hi | <= 3 % | 0.44 % | slow_hot | 2.6 points | met | extracted array |
-| rout_hi at 0.4 V | >= 20 MOhm | 42.3 MOhm | slow_hot | x 2.1 | met | extracted array |
-| mismatch_lo: output pair sigma, 40 samples | <= 2 % | 1.27 % | tt | 0.73 points | met | extracted array |
-| line_lo: 0.7 to 0.9 V | <= 5 % | 4.01 % | sf_cold | 0.99 points | met | extracted array |
-| line_hi | <= 5 % | 4.15 % | sf_cold | 0.85 points | met | extracted array |
-| startup_settle: 20 us after 10 us and 1 ms ramps | <= 2 % | 3.00 % | slow_hot, high, 10 us | -1.0 points | **unmet** (pending) | extracted array |
+| rout_hi at 0.4 V | >= 20 MOhm | 40.6 MOhm | slow_hot | x 2.0 | met | extracted array |
+| mismatch_lo: output pair sigma, 40 samples | <= 2 % | 1.13 % | tt | 0.87 points | met | extracted array |
+| line_lo: 0.7 to 0.9 V | <= 5 % | 3.59 % | sf_cold | 1.41 points | met | extracted array |
+| line_hi | <= 5 % | 3.88 % | slow_cold | 1.12 points | met | extracted array |
+| startup_settle: 20 us after 10 us and 1 ms ramps | <= 2 % | 0.40 % | slow_cold, high, 10 us | 1.60 points | met | extracted array |
 | startup_dead: outputs left below 10 % | 0 | 0 | all 24 runs | - | met | extracted array |
-| stability: REF driver loop phase margin | >= 45 deg | 60.9 deg | fast_hot, high | 15.9 deg | met | extracted array |
-| iq_lo: quiescent current, low range, typical | <= 1 uA | 0.744 uA | tt | 0.256 uA | met | extracted array |
-| model_lo: Python model against transistors, low range | <= 3 % | 0.56 % | sf_hot | 2.4 points | met | model against extracted array |
-| model_hi: the same, high range | <= 3 % | 0.75 % | sf_hot | 2.3 points | met | model against extracted array |
+| stability: REF driver loop phase margin | >= 45 deg | 66.2 deg | fast_hot, low | 21.2 deg | met | extracted array |
+| iq_lo: quiescent current, low range, typical | <= 1 uA | 0.750 uA | tt | 0.250 uA | met | extracted array |
+| model_lo: Python model against transistors, low range | <= 3 % | 0.55 % | sf_hot | 2.5 points | met | model against extracted array |
+| model_hi: the same, high range | <= 3 % | 0.68 % | sf_hot | 2.3 points | met | model against extracted array |
 | array_compliance: the array alone, both ranges | <= 3 % | 0.68 % | slow_hot | 2.3 points | met | extracted |
-| vdd_0v6 (stretch): function at 0.6 V | <= 35 % | 12.1 % | tt, 0.6 V | 22.9 points | met | extracted array |
-| rout_lo (stretch) at 0.4 V | >= 200 MOhm | 383 MOhm | slow_hot | x 1.9 | met | extracted array |
-| function_sf (own row): function at sf, 0 and 70 C | <= 35 % | 17.4 % | sf_cold | 17.6 points | met | extracted array |
+| vdd_0v6 (stretch): function at 0.6 V | <= 35 % | 9.75 % | tt, 0.6 V | 25.2 points | met | extracted array |
+| rout_lo (stretch) at 0.4 V | >= 200 MOhm | 363 MOhm | slow_hot | x 1.8 | met | extracted array |
+| function_sf (own row): function at sf, 0 and 70 C | <= 35 % | 14.6 % | sf_cold | 20.4 points | met | extracted array |
 | compliance_lo_mismatch (own row), 10 samples | <= 3 % | 0.29 % | tt | 2.7 points | met | extracted array |
-| compliance_hi_mismatch (own row), 10 samples | <= 3 % | 0.17 % | tt | 2.8 points | met | extracted array |
-| rout_hi_mismatch (own row), 10 samples | >= 20 MOhm | 88.9 MOhm | tt | x 4.4 | met | extracted array |
+| compliance_hi_mismatch (own row), 10 samples | <= 3 % | 0.18 % | tt | 2.8 points | met | extracted array |
+| rout_hi_mismatch (own row), 10 samples | >= 20 MOhm | 85.8 MOhm | tt | x 4.3 | met | extracted array |
 
 startup_settle per run, 10 us ramp, low / high range (signoff run, extracted array): tt 1.39 /
 1.53 %, slow_cold 0.36 / 0.26 %, slow_hot 2.50 / 3.00 %, fast_hot 0.61 / 0.48 %, sf_cold 2.49 /
@@ -226,13 +228,12 @@ Wall time of `signoff sim` of one run of each bench at tt (this machine, one thr
 array), and the number of runs that one `signoff run signoff/biasgen.toml` makes of it (design
 review R11). `signoff run signoff/mirror_array.toml` adds DRC, LVS, extraction, four runs of the
 array bench and its layout fault. Planted faults (tests/faults/): the start-up injector's drain
-on NG and the start-up's REF clamp gated by the inverted kick signal (both caught by
-startup_dead), one IREF mirror unit of ptat_core at the core units' width (caught by iout_lo;
-it moves the model's fitted n_0, doc/runs/fault_model.txt) and, in the array's configuration, the
-REF9 island merged into REF in the layout script (caught by LVS).
+on NG (caught by startup_dead), ptat_core's IREF unit with its lower device at the first core's
+width (caught by iout_lo; it moves the model's fitted n_0 by -20 %, doc/runs/fault_model.txt) and,
+in the array's configuration, the REF9 island merged into REF in the layout script (caught by LVS).
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
-the tests) took 7 min 43 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone
-took 6 min 50 s (its spec 258 s, its three planted faults 153 s), and `signoff run
+the tests) took CI_TIME on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone took
+5 min 43 s (its spec 260 s, its two planted faults 82 s), and `signoff run
 signoff/mirror_array.toml` 15 s. The one-run times in the table were measured before the start-up
 redesign and were not measured again; the counts are this configuration's.
 
@@ -248,7 +249,7 @@ redesign and were not measured again; the counts are this configuration's.
 | stability (transient, op, two .ac, script) | 5.4 | 12 |
 | iq | 5.6 | 1 |
 | model (eight core runs, two knee sweeps, three whole-generator checks, fits) | 100 | 6 |
-| total | | 155, and 24 more for each of the two planted start-up faults and 27 for the planted ptat_core fault |
+| total | | 155, and 24 more for the planted start-up fault and 27 for the planted ptat_core fault |
 
 ## Files
 
@@ -278,10 +279,10 @@ tests/     pytest tests; cases/ (inputs written here); faults/ (planted faults)
 
 ## What is open
 
-Everything not yet met stands in `signoff/pending`, which CI prints: startup_settle, unmet at 3.00 %
-(slow_hot, high range, 10 us ramp) and 2.50 % and 2.49 % in two more of the 24 runs after the
-start-up's redesign (every 1 ms ramp meets it; Design notes, Start-up settling, with the chain's
-budget, seven recorded attempts and what is left: PG's constant bounded by line_hi's margin, the
-core's overshoot at slow_hot, and the REF loop of the drawn array, whose Cc the redesign left
-unchanged). The core, the start-up and the range selector are not drawn: they are simulated as
-schematics with estimated wire loads and well junctions.
+`signoff/pending`, which CI prints, is empty: every row of the specification is met in the sign-off
+of both configurations, and every part and fault that it asks for is built. The core, the start-up
+and the range selector are not drawn: they are simulated as schematics with estimated wire loads and
+well junctions (the architecture's next step, beyond the specification, draws them). Two stage
+budgets of the start-up closure are missed where its row is not: V(DREF) - V(REF) at the ramp's end,
+and REF 8 us after the kick's release at slow_cold and sf_cold in the low range (Design notes,
+Start-up settling, Start-up closure).
