@@ -83,10 +83,12 @@ recorded in doc/runs/. Each result names its run and netlist.
      - medium
      - budget per cell of the at grid, supply term equal to the line budget, leakage signed
      - iout_lo and iout_hi over the vdd x temp grid at tt, slow_cold, fast_hot (signoff run)
-     - extracted array: iout_lo 26.3 %, iout_hi 27.1 % (slow_cold, 0 C, 0.7 V), met; the
-       model's grid over every corner (``make model-records``, doc/runs/model_grid.txt, model
-       figures) puts the farthest point at slow_cold, 0 C, 0.7 V with outputs at 0.25 V: -26.4 %
-       (low) and -26.7 % (high), 30.1 % and 32.4 % with 3 sigma of one output's mismatch spread
+     - extracted array: iout_lo 24.1 % (fast_hot, 70 C, 0.9 V), iout_hi 24.0 % (slow_cold, 0 C,
+       0.7 V), met; the model's grid over every corner (``make model-records``,
+       doc/runs/model_grid.txt, model figures) puts the farthest points at fast_hot, 70 C, 0.9 V
+       with outputs at 0.9 V, +24.7 % (low) and +24.6 % (high), 33.0 % and 36.4 % with 3 sigma of
+       one output's mismatch spread (model yield 99.99 % and 99.63 % there), and at slow_cold,
+       0 C, 0.7 V with outputs at 0.25 V, -23.3 % and -23.7 %
    * - R8
      - benches could pass a dead, zero-state or wrong-range circuit
      - high

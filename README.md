@@ -12,7 +12,7 @@ array is drawn (layout/mirror_array.py), clean in both DRC decks, matched by LVS
 every whole-generator row simulates Magic's extraction of it, with the core, the start-up and the
 range selector as schematics. A Python model (model/) predicts each output's current from its
 equations, with parameters fitted per corner from block runs, and agrees with the transistors
-within MODEL_WORST. The datasheet is doc/datasheet.md, generated from the sign-off run and the model.
+within 0.68 %. The datasheet is doc/datasheet.md, generated from the sign-off run and the model.
 Every row of the specification is met in `signoff run` of both configurations, which ends SIGNOFF
 PASS; start-up settling, the last row to close, reads 0.40 % against 2 % at its worst run
 ([Results](#results)).
@@ -105,47 +105,53 @@ the row; the margin is against the specification's limit.
 | compliance_hi_mismatch (own row), 10 samples | <= 3 % | 0.18 % | tt | 2.8 points | met | extracted array |
 | rout_hi_mismatch (own row), 10 samples | >= 20 MOhm | 85.8 MOhm | tt | x 4.3 | met | extracted array |
 
-startup_settle per run, 10 us ramp, low / high range (signoff run, extracted array): tt 1.39 /
-1.53 %, slow_cold 0.36 / 0.26 %, slow_hot 2.50 / 3.00 %, fast_hot 0.61 / 0.48 %, sf_cold 2.49 /
-0.83 %, sf_hot 1.10 / 1.22 %; every 1 ms ramp 0.006 to 0.044 %; before the start-up redesign 4.1
-to 20.0 % after a 10 us ramp. The start-up bench also prints each output's peak after the ramp's
-end over its final value (1.2 to 1.6 at sf_cold and fast_hot, up to 10.3 at slow_hot) and the REF
-driver's V(DREF) - V(REF) at the ramp's end and 5 us later (Design notes, Start-up settling).
-The start-up's comparator ends the kick at 0.71 (tt), 0.76 (slow_cold), 0.79 (slow_hot), 0.66
-(fast_hot), 0.82 (sf_cold) and 0.82 (sf_hot) of the settled core current, crossing once from 0.05
-to 5 x (`make detector`, doc/runs/detector.txt, schematic start-up with the extracted array).
+startup_settle per run, 10 us ramp, low / high range (signoff run, extracted array): tt 0.13 /
+0.11 %, slow_cold 0.24 / 0.40 %, slow_hot 0.17 / 0.14 %, fast_hot 0.04 / 0.04 %, sf_cold 0.07 /
+0.08 %, sf_hot 0.08 / 0.08 %; every 1 ms ramp 0.0002 to 0.004 %; before the start-up closure 0.26
+to 3.00 % after a 10 us ramp, before the start-up redesign 4.1 to 20.0 %. Each output's peak after
+the ramp's end is 1.00 to 1.50 x its final value. Beside settle_pct the start-up bench prints each
+stage of the chain's budget (Design notes, Start-up settling, Start-up closure): PG's distance from
+final at the kick's release (-1.21 to -0.11 n UT), V(DREF) - V(REF) at the ramp's end, and REF 8 us
+after the release. The start-up's comparator ends the kick at 0.65 (tt), 0.66 (slow_cold), 0.70
+(slow_hot), 0.60 (fast_hot), 0.71 (sf_cold) and 0.71 (sf_hot) of the settled core current in DC,
+crossing once from 0.05 to 5 x (`make detector`, doc/runs/detector.txt, schematic start-up with the
+extracted array). PG, the core's PMOS gate line, relaxes with 3.31 us at slow_cold and 3.35 us at
+sf_cold, its worst corners (`make review-core`, doc/runs/core.txt, schematic).
 
-At typical (function bench, tt, extracted array): each output 185.7 nA in the low range and
-1853.0 nA in the high range (0.93 x nominal, by design, to centre the corners). Quiescent current
-0.744 uA (the core now runs at IREF: 0.535 uA before the start-up redesign).
+At typical (function bench, tt, extracted array): each output 191.8 nA in the low range and
+1914.8 nA in the high range (0.96 x nominal; the corners' worst errors are then -24.0 % at
+slow_cold and +24.1 % at fast_hot). Quiescent current 0.750 uA (0.744 uA before the start-up
+closure, 0.535 uA before the start-up redesign).
 
 Range change (function bench, every corner of the sign-off, extracted array): the outputs settle
-within 2 % of their new value 8.5 to 15.3 us after a rising RANGE edge and 10.3 to 16.4 us after a
+within 2 % of their new value 3.5 to 6.8 us after a rising RANGE edge and 7.9 to 10.5 us after a
 falling one (slow_cold the slowest), against phases of 70 to 90 us and the architecture's 50 us
-budget. At the crossings the slowest is ff with high resistors at 0 C, 15.9 / 16.3 us.
+budget. At the crossings the slowest is ff with high resistors, 6.7 us rising (0 C) and 11.3 us
+falling (70 C).
 
 Crossings (`make crossings`, doc/runs/crossings.txt, extracted array): function, compliance,
-stability and startup_dead meet their rows at all eleven crossings (ff, ss with low resistors, ff
-with high resistors, sf and fs, at 0 and 70 C, 0.7 V, and tt at 70 C); startup_settle after a 10 us
-ramp reads 0.49 to 1.82 % in 19 of the 22 runs and misses in three: ff with high resistors at 0 C,
-high range, 2.30 %; sf at 0 C, low range, 2.49 %; fs at 0 C, high range, 2.36 %. With one output held
-at 0 V the others move at most 0.18 %.
+stability, startup_settle and startup_dead meet their rows at all eleven crossings (ff, ss with low
+resistors, ff with high resistors, sf and fs, at 0 and 70 C, 0.7 V, and tt at 70 C): 127 figures
+of 69 runs, all met. startup_settle after a 10 us ramp reads 0.04 to 0.63 % over the 22 runs (fs at
+0 C the worst); the least phase margin is 58.6 deg (ss with low resistors at 0 C, low range). With
+one output held at 0 V the others move at most 0.19 %.
 Output current noise at typical (`make noise`, doc/runs/noise.txt; an estimate from ngspice's
 `.noise` at the operating point, schematic core, start-up and range selector with the extracted
-array), each output: low range 0.62 pA/rtHz at 1 kHz, 1.53 at 10 Hz, 171 pA rms from 1 Hz to
-100 kHz; high range 5.6 pA/rtHz at 1 kHz, 27.5 at 10 Hz, 1.39 nA rms over the same band (Design
+array), each output: low range 0.65 pA/rtHz at 1 kHz, 1.81 at 10 Hz, 197 pA rms from 1 Hz to
+100 kHz; high range 5.9 pA/rtHz at 1 kHz, 29.7 at 10 Hz, 1.67 nA rms over the same band (Design
 notes, Output noise).
 Model (model bench in the sign-off run, each corner; Design notes, Model): against whole-generator
 runs at 0.75 V with outputs at 0.3 V at the corner's temperature and at the far end of 0 to 70 C,
-and at 35 C with outputs at 0.7 V, the worst error over the four outputs is 0.16 to 0.56 % (low
-range) and 0.17 to 0.75 % (high) over the six corners. With the spread of `make model-spread`
-(100 samples at tt, both ranges: sigma of a chip's mean 1.66 % low and 2.78 % high, output to
-output 0.81 % and 0.71 %), the model's yield against the 35 % window over 0.7 to 0.9 V and 0 to
-70 C is 100 % to five digits at every corner, 99.997 % at the least (fast_hot, high range); the
-full grid with 3 sigma and the yield against temperature are in doc/runs/model_grid.txt (`make
-model-records`, model figures).
+and at 35 C with outputs at 0.7 V, the worst error over the four outputs is 0.16 to 0.55 % (low
+range) and 0.24 to 0.68 % (high) over the six corners. With the spread of `make model-spread`
+(100 samples at tt, both ranges: sigma of a chip's mean 2.05 % low and 3.07 % high, output to
+output 0.82 % and 0.72 %), the model's yield against the 35 % window over 0.7 to 0.9 V and 0 to
+70 C is 100 % to four digits at every corner but fast_hot, where it is 99.990 % (low range) and
+99.63 % (high range): there the farthest point, 0.9 V and 70 C with the outputs at 0.9 V, reads
++24.6 %, and 36.4 % with three sigma of the high range's spread; the full grid with 3 sigma and the
+yield against temperature are in doc/runs/model_grid.txt (`make model-records`, model figures).
 Mismatch, 200 fixed-seed samples at typical (`make mismatch-200`, doc/runs/mismatch_200.txt,
-extracted array): sigma 1.15 %, worst pair -3.67 % (sample 16), against the row's 2 %.
+extracted array): sigma 1.08 %, worst pair 2.82 % (sample 10), against the row's 2 %.
 
 ## Commands
 
@@ -233,7 +239,7 @@ width (caught by iout_lo; it moves the model's fitted n_0 by -20 %, doc/runs/fau
 in the array's configuration, the REF9 island merged into REF in the layout script (caught by LVS).
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
 the tests) took CI_TIME on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone took
-5 min 43 s (its spec 260 s, its two planted faults 82 s), and `signoff run
+6 min 15 s (its spec 277 s, its two planted faults 97 s), and `signoff run
 signoff/mirror_array.toml` 15 s. The one-run times in the table were measured before the start-up
 redesign and were not measured again; the counts are this configuration's.
 
