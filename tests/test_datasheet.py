@@ -299,6 +299,9 @@ def project_inputs(tmp_path, monkeypatch):
     stub = types.ModuleType("model.spread")
     stub.chip_yield = lambda rec, rng: 0.99 if rng == "lo" else 0.98
     monkeypatch.setitem(sys.modules, "model.spread", stub)
+    # the open items come from a case of the test's own, not from the project's live list
+    read_pending = ds.read_pending
+    monkeypatch.setattr(ds, "read_pending", lambda path: read_pending(os.path.join(CASES, "pending")))
     out = tmp_path / "out"
     return tmp_path, ["--signoff-dir", str(tmp_path / "signoff"), "--param-dir", PARAMS,
                       "--runs", str(runs), "--out", str(out / "datasheet.md"),

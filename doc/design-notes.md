@@ -86,8 +86,11 @@ Outputs of the core:
   below IBIAS: at slow, cold by 0.18 V, some 0.5 nA for the nine (gm/ID tables), 1 % of the low
   range's IBIAS. At the other corners PG is above IBIAS and they are off.
 
-The current is centred from simulation near 0.93 x nominal at typical (architecture, Accuracy): IREF
-about 186 nA. R is trimmed in design only, never on silicon.
+The current is centred from simulation near 0.96 x nominal at typical (architecture, Accuracy): IREF
+about 192 nA, so that the corners' worst errors fall at -24.0 % (slow_cold) and +24.1 % (fast_hot).
+It was 0.93 x (186 nA) until the start-up closure, whose identical PMOS units made IREF exactly a
+side's current (the redesign's longer IREF units carried 0.955 to 0.972 of it). R is trimmed in
+design only, never on silicon.
 
 XQK is the parasitic vertical NPN under the K side's sources (n+ source, NG p-well, deep n-well at
 VDD): the kit's npn_05v5 W1L1 device scaled by m to the emitter area 8 x 6.96 um2 (m = 56; the
@@ -885,7 +888,10 @@ over the six corners, 20.0 % at slow_cold; five attempts that retuned the first 
 below) and every 1 ms ramp met it. Read from those netlists at slow_cold, low range, 10 us ramp: X
 followed the ramp to 0.68 V, the injector fired in the ramp's last microsecond and pulled PG to
 22 mV, the outputs reached 71 x their final current, the REF loop rang for 10 us, and PG then
-relaxed with about 9 us.
+relaxed with about 9 us. The redesign (below: its budget, the PMOS resize's records, seven
+attempts) brought the worst run to 3.00 %; the closure (Start-up closure, below: the look at the
+waveforms, the REF loop's pole, the closure's budget, five attempts and the ledger) to 0.40 %, and
+the row is met.
 
 ### The chain's budget (design review R17, R21 to R24)
 
