@@ -238,7 +238,8 @@ on NG (caught by startup_dead), ptat_core's IREF unit with its lower device at t
 width (caught by iout_lo; it moves the model's fitted n_0 by -20 %, doc/runs/fault_model.txt) and,
 in the array's configuration, the REF9 island merged into REF in the layout script (caught by LVS).
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
-the tests) took CI_TIME on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone took
+the tests; run with an otherwise empty environment and the system Python first on PATH) took
+6 min 13 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone took
 6 min 15 s (its spec 277 s, its two planted faults 97 s), and `signoff run
 signoff/mirror_array.toml` 15 s. The one-run times in the table were measured before the start-up
 redesign and were not measured again; the counts are this configuration's.
