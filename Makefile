@@ -2,7 +2,7 @@
 #
 #   make venv         the Python packages of requirements.txt in a venv, build/venv (PEP 668)
 #   make              build what is built from source here: the gm/ID tables (benches/gmid/) and
-#                     the mirror array's GDS (make layout)
+#                     every drawn block's GDS (make layout)
 #   make test         the project's own tests (measurement code, loop-gain arithmetic)
 #   make sim-tt       the main job at the typical corner: the function bench, printing the four
 #                     output currents in the low, high and low range again
@@ -32,8 +32,8 @@
 #                     corner (design review R22): doc/runs/detector.txt
 #   make noise        the output current noise at tt, both ranges (bench noise, an estimate from
 #                     .noise), recorded with its command, exit and wall time in doc/runs/noise.txt
-#   make layout       the mirror array's GDS, build/gds/mirror_array.gds (layout/mirror_array.py, gdstk)
-#   make layout-png   its picture for the datasheet, doc/plots/mirror_array_layout.png
+#   make layout       every drawn block's GDS, build/gds/<block>.gds (layout/<block>.py, gdstk)
+#   make layout-png   their pictures for the datasheet, doc/plots/<block>_layout.png
 #   make startup-curve  the whole generator at tt from a 10 us and a 1 ms supply ramp (bench
 #                     startup_curve): doc/runs/startup_curve.txt and doc/plots/startup_tt.png
 #   make datasheet    doc/datasheet.md and its curves (doc/make_datasheet.py) from the last sign-off
@@ -47,9 +47,7 @@ SHELL   := /bin/bash
 # Python refuses pip (PEP 668). Where it exists, make, and every command bench and post script
 # that signoff starts from make, find its python3 first.
 VENV    := build/venv
-ifneq ($(wildcard $(VENV)/bin/python3),)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-endif
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/biasgen.toml
@@ -59,20 +57,25 @@ CORNERS := tt slow_cold slow_hot fast_hot
         crossings crossing-runs mismatch-200 layout layout-png well-caps stability-runs noise \
         model-spread model-params model-records fault-model startup-curve datasheet detector
 
-all: gmid layout
+all: venv gmid layout
 
-# the venv of the Python packages that the project imports (requirements.txt)
-venv:
+# the venv of the Python packages that the project imports (requirements.txt), made again when
+# requirements.txt changes; the venv's bin is first on PATH for every recipe (above)
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
 	[ -x $(VENV)/bin/python3 ] || python3 -m venv $(VENV)
 	$(VENV)/bin/python3 -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
-gmid:
+gmid: venv
 	$(PYTHON) benches/gmid/make_tables.py --jobs 2
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-sim-tt:
+# the main job: builds the venv and every block's GDS that the bench simulates first
+sim-tt: venv layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 signoff:
@@ -133,38 +136,42 @@ fault-model:
 	  [ $$s -eq 0 ] || echo "# FAILED: a run exited non-zero (build/fault_model.clean.out, build/fault_model.fault.out)"; \
 	} > doc/runs/fault_model.txt; cat doc/runs/fault_model.txt; exit $$s
 
-# always rewritten (about a second): a planted layout fault patches the script, and the GDS must follow
+# every drawn block's GDS, always rewritten (a second or two): a planted layout fault patches a
+# script, and the GDS must follow (gdstk: make venv first, as make sim-tt does)
+DRAWN := mirror_array range_sel startup
+
 layout:
-	$(PYTHON) layout/mirror_array.py build/gds/mirror_array.gds
+	@for b in $(DRAWN); do $(PYTHON) layout/$$b.py build/gds/$$b.gds || exit 1; done
 
 layout-png: layout
-	$(PYTHON) layout/plot_layout.py build/gds/mirror_array.gds doc/plots/mirror_array_layout.png
+	@for b in $(DRAWN); do $(PYTHON) layout/plot_layout.py build/gds/$$b.gds doc/plots/$${b}_layout.png || exit 1; done
 
 review: review-core review-lines res-tc
 
-# R18: the kit's p-well junction at the drawn REF and REF9 islands (bench well_cap, tt) against
-# the capacitance that Magic extracts between each well's net and VDD; the top's CDREF and CDR9
-# must hold the remainder within 5 %
+# R18, R35: the kit's p-well junction at the drawn REF, REF9 and start-up NG islands and at the
+# core's NG estimate (bench well_cap, tt) against the capacitance that Magic extracts between each
+# well's net and VDD; the top's CDREF, CDR9, CDNGS and CDNG must hold the remainder within 5 %
 well-caps: layout
 	@mkdir -p doc/runs build
-	@$(SIGNOFF) extract signoff/mirror_array.toml mirror_array > build/well_caps.out 2>&1 \
+	@{ $(SIGNOFF) extract signoff/mirror_array.toml mirror_array && \
+	   $(SIGNOFF) extract signoff/startup.toml startup; } > build/well_caps.out 2>&1 \
 	  || { cat build/well_caps.out >&2; exit 1; }
 	@at=$$($(PYTHON) layout/well_caps.py islands | awk '{ printf " --at %s=%s", $$1, $$3 }'); \
 	$(SIGNOFF) sim $(CONFIG) well_cap --corner tt $$at >> build/well_caps.out 2>&1 \
 	  || { cat build/well_caps.out >&2; exit 1; }; \
 	s=0; { echo "# generated by make well-caps (layout/well_caps.py): the kit's diode_pw2dn at the drawn"; \
-	  echo "# islands (bench well_cap, tt, 0.45 V reverse) against Magic's extraction of the array"; \
+	  echo "# islands (bench well_cap, tt, 0.45 V reverse) against Magic's extractions"; \
 	  $(PYTHON) layout/well_caps.py islands; \
 	  log=$$(ls build/signoff/biasgen.sim.well_cap/spec/well_cap/tt*/run.log); \
-	  $(PYTHON) layout/well_caps.py record build/extracted/mirror_array.spice $$log \
-	    netlist/well_parasitics.spice || s=$$?; } > doc/runs/well_caps.txt; \
+	  $(PYTHON) layout/well_caps.py record build/extracted/mirror_array.spice \
+	    build/extracted/startup.spice $$log netlist/well_parasitics.spice || s=$$?; } > doc/runs/well_caps.txt; \
 	cat doc/runs/well_caps.txt; exit $$s
 
-# R17: the REF driver's loop on the extracted array, every corner and range (bench stability)
+# R17: the REF driver's loop on the extracted blocks, every corner and range (bench stability)
 stability-runs: layout
 	@mkdir -p doc/runs build
-	@{ echo "# generated by make stability-runs: signoff sim, bench stability, mirror array extracted,"; \
-	  echo "# ptat_core, startup and range_sel schematic"; \
+	@{ echo "# generated by make stability-runs: signoff sim, bench stability, start-up, range_sel and"; \
+	  echo "# mirror array extracted, ptat_core schematic"; \
 	  for c in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) stability --corner $$c > build/stability.out 2>&1 \
 	      || { cat build/stability.out >&2; echo "stability $$c: signoff sim failed" >&2; exit 1; }; \
@@ -185,7 +192,7 @@ detector: layout
 	@s=0; $(SIGNOFF) sim $(CONFIG) detector --corner $(ALL_CORNERS) -j 6 --out build/detector \
 	  > build/detector.out 2>&1 || s=$$?; \
 	{ echo "# generated by make detector: signoff sim $(CONFIG) detector --corner $(ALL_CORNERS)"; \
-	  echo "# (benches/detector.py; start-up, core and range_sel schematic, mirror array extracted)"; \
+	  echo "# (benches/detector.py; start-up, range_sel and mirror array extracted, core schematic)"; \
 	  echo "# exit $$s; per corner: the settled core current, the crossings of VDD/2 by the kick's"; \
 	  echo "# gate K and where it lies (trip_x, the kick ends above it); then K against x (every 4th point)"; \
 	  grep -E '^detector ' build/detector.out || echo "# FAILED: no corner printed"; \
@@ -199,7 +206,7 @@ detector: layout
 	head -12 doc/runs/detector.txt; exit $$s
 
 # The output current noise at tt (bench noise: benches/noise.py, model/noise.py), an estimate
-# from .noise of the schematic core, start-up and range selector with the extracted array. The
+# from .noise of the schematic core with the extracted start-up, range selector and array. The
 # figures that the bench printed go to doc/runs/noise.txt with the command, its exit and wall
 # time; a failed run, or one that printed fewer figures than both ranges' ten, is recorded as
 # failed and the target exits 1.
@@ -268,7 +275,8 @@ endef
 # benches/crossings.toml adds the crossings to the sign-off configuration (outside signoff/, so CI
 # never runs it). At each crossing: function (at the crossing's own supply, which also stands for
 # the stretch row's 0.6 V), startup with the 10 us ramp in each range, compliance, stability (both
-# ranges); open_output (one output at 0 V) at the 70 C corners. One signoff sim a run folder,
+# ranges), the dropout bench with 10 us returns in each range; open_output (one output at 0 V) at
+# the 70 C corners. One signoff sim a run folder,
 # each on one core, six at a time; mismatch rows are left out (--samples 0). A run's output and
 # exit go to build/crossings/CORNER.RUN.out, its logs under build/crossings/CORNER.RUN/; the
 # summary writes every printed figure, failures too, and the table against the locked limits.
@@ -277,7 +285,7 @@ XCONFIG  := benches/crossings.toml
 XCORNERS := ff_0c_lowv ff_70c_lowv ss_rlow_0c ss_rlow_70c ff_rhigh_0c ff_rhigh_70c \
             sf_0c sf_70c fs_0c fs_70c tt_70c
 XHOT     := slow_hot fast_hot tt_70c
-XRUNS    := function startup_lo startup_hi compliance stability
+XRUNS    := function startup_lo startup_hi compliance stability dropout_lo dropout_hi
 XOUTS    := $(foreach c,$(XCORNERS),$(foreach r,$(XRUNS),build/crossings/$(c).$(r).out)) \
             $(foreach c,$(XHOT),build/crossings/$(c).open_output.out)
 
@@ -303,6 +311,8 @@ build/crossings/%.out:
 	  function)    a="function --at vdd=$${v:?no vdd for corner $$c}" ;; \
 	  startup_lo)  a="startup --at tramp=1e-5 --at hi_range=0" ;; \
 	  startup_hi)  a="startup --at tramp=1e-5 --at hi_range=1" ;; \
+	  dropout_lo)  a="dropout --at trise=1e-5 --at hi_range=0" ;; \
+	  dropout_hi)  a="dropout --at trise=1e-5 --at hi_range=1" ;; \
 	  *)           a="$$r" ;; \
 	esac; \
 	echo "$$c $$r: $(SIGNOFF) sim $(XCONFIG) $$a --corner $$c --samples 0 -j 1"; \

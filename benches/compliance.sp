@@ -40,7 +40,10 @@ Vc4 c4 0 PWL(0 {vref} {t1} {vref} {t1+tedge} {vlow} {t2} {vlow} {t2+tedge} {vref
 + i(vc1) i(vc2) i(vc3) i(vc4)
 * drain of the first bottom unit of each output (VDS of a bottom, design review R4)
 .save v(xdut.xarr.n1_0) v(xdut.xarr.n2_0) v(xdut.xarr.n3_0) v(xdut.xarr.n4_0)
-.tran 100n {tstop} 0 500n
+* uic: power-up from all nodes at 0, as every bench of the harness; without it the operating point
+* at 0 V supply fell on res_xhigh_po's false solution at ss, low resistors, 70 C (613 V on its body,
+* NG at -6 V) and the run started the generator at 57 x its current (Design notes, note 52)
+.tran 100n {tstop} 0 500n uic
 
 .control
 shell rm -f compliance.raw

@@ -6,12 +6,21 @@ Two decks from the netlist that signoff gives, in $SIGNOFF_DIR:
      settled core current (IREF is the core current: each side and IREF have the same composite
      PMOS, m_p = 1);
   2. the start-up block alone with its power-on node X held at VDD (as through a ramp), PG set by a
-     copy of one core side's PMOS diode (ptat_core's XP2_* units) and NG by a copy of the 1x diode
-     (XM1), both carrying x I0 and applied through unity buffers (the block's own kick, which acts
-     on the real core, must not move the forced point), x swept from 0.05 to 5 in log steps.
+     copy of one core side's PMOS diode and NG by a copy of the 1x DT diode, both carrying x I0 and
+     applied through unity buffers (the block's own kick, which acts on the real core, must not move
+     the forced point), x swept from 0.05 to 5 in log steps.
+The core's devices are found by their connections in ptat_core, never by instance names (an
+extracted netlist is flat, renumbered and carries dummies, design review R34): the PMOS side is the
+chain of PMOS with gate on PG from the diode units (drain and gate on PG) up to VDD, the 1x side the
+NMOS with drain, gate and body on NG and its source elsewhere; a shorted device (drain = source) is a
+dummy and is skipped. The blocks that the configuration does not list (ptat_core with
+netlist/kit_fixes.spice, range_sel, mirror_array, startup) are taken from their schematics in
+netlist/, and the top from netlist/biasgen.spice, so the same script serves the generator's
+configuration (four blocks listed) and the start-up's (the start-up alone, extracted).
 Prints I0, the kick's gate K at each x, the number of crossings of VDD / 2 and where the one
-crossing lies (trip_x: the kick ends above it). No row reads it: make detector records it at every
-corner (doc/runs/detector.txt). A failed run, a missing device or no crossing exits 1.
+crossing lies (trip_x: the kick ends above it). Row trip_x of signoff/startup.toml reads it at every
+corner (design review R22's window, 0.6 to 0.85); make detector records it (doc/runs/detector.txt).
+A failed run, a missing device or no crossing exits 1.
 """
 
 import math
@@ -38,18 +47,54 @@ def env(name):
     return command_env("detector", name)
 
 
+# blocks that the top netlist wires, each with its schematic file(s) in netlist/: taken from there
+# when the configuration's netlist lacks them (kit_fixes first: ptat_core uses res_xhigh_po_tc)
+BLOCKS = [
+    ("ptat_core", ["netlist/kit_fixes.spice", "netlist/ptat_core.spice"]),
+    ("startup", ["netlist/startup.spice"]),
+    ("range_sel", ["netlist/range_sel.spice"]),
+    ("mirror_array", ["netlist/mirror_array.spice"]),
+]
+
+
+def has_subckt(text, name):
+    return any(line.lower().split()[:2] == [".subckt", name.lower()] for line in logical_lines(text))
+
+
 def subckt(text, name):
     """(port line, instance lines) of .subckt name."""
     inside, ports, body = False, None, []
     for line in logical_lines(text):
         low = line.lower().split()
-        if low[:2] == [".subckt", name]:
+        if low[:2] == [".subckt", name.lower()]:
             inside, ports = True, line.split()[2:]
         elif inside and low[:1] == [".ends"]:
             return ports, body
         elif inside and low and not low[0].startswith("*"):
             body.append(line.split("$")[0].strip())
-    fail("no .subckt %s in $SIGNOFF_NETLIST" % name)
+    fail("no .subckt %s in the netlist" % name)
+
+
+def with_schematics(cells, root):
+    """The configuration's netlist with every block of BLOCKS that it lacks appended from its
+    schematic files in netlist/; (text, names of the blocks taken from netlist/)."""
+    out, taken = [cells.rstrip("\n")], []
+    for name, files in BLOCKS:
+        if has_subckt(cells, name):
+            continue
+        for rel in files:
+            try:
+                with open(os.path.join(root, rel)) as f:
+                    text = f.read()
+            except OSError as e:
+                fail("block %s: %s" % (name, e))
+            if rel.endswith("kit_fixes.spice") and has_subckt("\n".join(out), "res_xhigh_po_tc"):
+                continue
+            out.append("* %s (schematic, %s)\n%s" % (name, rel, text.rstrip("\n")))
+        if not has_subckt("\n".join(out), name):
+            fail("block %s: not in the netlist, nor in %s" % (name, " ".join(files)))
+        taken.append(name)
+    return "\n".join(out) + "\n", taken
 
 
 def startup_with_x(text):
@@ -60,20 +105,64 @@ def startup_with_x(text):
     return ".subckt startup_x %s X\n%s\n.ends startup_x\n" % (" ".join(ports), "\n".join(body))
 
 
-def forced_diodes(text):
-    """Instance lines of a copy of one core side's PMOS diode (the XP2_* units, drain and gate on
-    PG) and of the 1x DT diode XM1 (drain, gate and body on NG), renamed XF*."""
-    _, body = subckt(text, "ptat_core")
+def mos_lines(body):
+    """(line, kind, drain, gate, source, body) of each MOS instance (a subckt call of a kit nfet or
+    pfet, as schematics and Magic's extraction write them); nets in lower case."""
     out = []
     for line in body:
         tok = line.split()
-        name = tok[0].upper()
-        if name.startswith("XP2_") or name == "XM1":
-            nodes = ["0" if t.lower() == "vss" else t for t in tok[1:5]]
-            out.append(" ".join(["XF" + tok[0][1:]] + nodes + tok[5:]))
-    if sum(1 for o in out if o.upper().startswith("XFP2_")) < 2 or not any(
-            o.upper().startswith("XFM1 ") for o in out):
-        fail("ptat_core: no XP2_* diode units or no XM1 to copy")
+        if len(tok) < 6 or tok[0][0].lower() not in "xm":
+            continue
+        model = tok[5].lower()
+        kind = "p" if "pfet" in model else "n" if "nfet" in model else None
+        if kind:
+            out.append((line, kind) + tuple(t.lower() for t in tok[1:5]))
+    return out
+
+
+def core_diodes(text):
+    """The core's two diodes found by their connections in ptat_core, shorted dummies (drain =
+    source) skipped; a MOS is symmetric, so drain and source are taken either way round, as an
+    extraction may write them: (PMOS lines, NMOS lines). The PMOS side: the PMOS with gate on PG
+    and a diffusion on PG, then, stage by stage, the PMOS with gate on PG on the far net of the
+    last stage, until every far net is VDD (a self-cascode side is its b over its a). The 1x side:
+    the NMOS with gate and body on NG and one diffusion on NG (the DT diode; the K side's units
+    have neither diffusion on NG). A side that is missing, or a PMOS chain that ends anywhere but
+    VDD, fails."""
+    _, body = subckt(text, "ptat_core")
+    devs = [d for d in mos_lines(body) if d[2] != d[4]]
+    pmos = [d for d in devs if d[1] == "p" and d[3] == "pg"]
+    chain, seen, visited, frontier = [], set(), {"pg"}, {"pg"}
+    while frontier:
+        step = [d for d in pmos if id(d) not in seen and (d[2] in frontier or d[4] in frontier)]
+        if not step and not chain:
+            fail("ptat_core: no PMOS diode (gate and a diffusion on PG)")
+        reached = {n for d in step for n in (d[2], d[4])} & frontier
+        if frontier - reached:
+            fail("ptat_core: the PMOS diode's chain ends on %s, not on VDD"
+                 % " ".join(sorted(frontier - reached)))
+        chain += step
+        seen |= {id(d) for d in step}
+        visited |= frontier
+        frontier = {n for d in step for n in (d[2], d[4])} - visited - {"vdd"}
+    ones = [d for d in devs if d[1] == "n" and d[3] == d[5] == "ng" and "ng" in (d[2], d[4])]
+    if not ones:
+        fail("ptat_core: no DT diode (NMOS with gate, body and a diffusion on NG)")
+    order = {id(d): n for n, d in enumerate(devs)}
+    return ([d[0] for d in sorted(chain, key=lambda d: order[id(d)])], [d[0] for d in ones])
+
+
+def forced_diodes(text):
+    """Instance lines of a copy of the 1x DT diode and of one core side's PMOS diode (core_diodes),
+    in the netlist's order, renamed XF*: VSS to ground, the core's inner nets (a self-cascode's
+    midpoint) prefixed f_ so that they meet no net of the deck."""
+    pmos, ones = core_diodes(text)
+    keep = {"vdd": "vdd", "vss": "0", "ng": "NG", "pg": "PG", "0": "0"}
+    out = []
+    for line in ones + pmos:
+        tok = line.split()
+        nodes = [keep.get(t.lower(), "f_" + t) for t in tok[1:5]]
+        out.append(" ".join(["XF" + tok[0][1:]] + nodes + tok[5:]))
     return "\n".join(out)
 
 
@@ -86,10 +175,16 @@ def main():
     command_workdir(wdir, ROOT)
     try:
         with open(netlist) as f:
-            cells = f.read()
+            given = f.read()
         blocks.write_probe_top(wdir, ROOT)
     except (OSError, blocks.BlockRunError) as e:
         fail(str(e))
+    # the configuration's blocks as it gives them (extracted where drawn), the others from netlist/
+    text, taken = with_schematics(given, ROOT)
+    cells = os.path.join(wdir, "blocks.spice")
+    with open(cells, "w") as f:
+        f.write(text)
+    print("note: from netlist/ (schematic): %s" % (" ".join(taken) or "none"))
 
     # 1. the settled core current
     outs = blocks.OUTPUTS.format(vout=0.5)
@@ -113,7 +208,7 @@ echo "i0_core = $&i0"
 echo "i0_check = $&i0b"
 .endc
 .end
-""".format(header=header, cells=netlist, temp=temp, tr=T_RAMP, vdd=vdd, outs=outs,
+""".format(header=header, cells=cells, temp=temp, tr=T_RAMP, vdd=vdd, outs=outs,
            te=T_END, ta=T_END - 2e-6, tb=T_END - 12e-6, tc=T_END - 10e-6)
     command_deck("detector", deck, "core", wdir)
     try:
@@ -128,8 +223,8 @@ echo "i0_check = $&i0b"
     # 2. the DC transfer of the comparator
     xs = [X_LO * (X_HI / X_LO) ** (k / (N_POINTS - 1)) for k in range(N_POINTS)]
     with open(os.path.join(wdir, "startup_x.spice"), "w") as f:
-        f.write(startup_with_x(cells))
-    ports, _ = subckt(cells, "startup")
+        f.write(startup_with_x(text))
+    ports, _ = subckt(text, "startup")
     conn = {"vdd": "vdd", "vss": "0", "ng": "ngd", "pg": "pgd"}
     try:
         pins = " ".join(conn[p.lower()] for p in ports)
@@ -158,8 +253,8 @@ Eng ngd 0 ng 0 1
 {loop}
 .endc
 .end
-""".format(header=header, cells=netlist, temp=temp, vdd=vdd, pins=pins,
-           diodes=forced_diodes(cells), i0=i0, loop=loop)
+""".format(header=header, cells=cells, temp=temp, vdd=vdd, pins=pins,
+           diodes=forced_diodes(text), i0=i0, loop=loop)
     command_deck("detector", deck, "transfer", wdir)
     try:
         ks = blocks.read_figures(os.path.join(wdir, "transfer.log"),

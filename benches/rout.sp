@@ -47,7 +47,10 @@ Vc4 c4 0 PWL(0 {v0} {t1} {v0} {t1+tedge} {v0-d1} {t2} {v0-d1} {t2+tedge} {v0+d1}
 .options reltol=1e-6 abstol=1e-15 method=gear
 .save v(vsrc) v(rsrc) v(c1) v(c2) v(c3) v(c4) v(out1) v(out2) v(out3) v(out4)
 + i(vc1) i(vc2) i(vc3) i(vc4)
-.tran 100n {tstop} 0 500n
+* uic: power-up from all nodes at 0, as every bench of the harness; without it the operating point
+* at 0 V supply fell on res_xhigh_po's false solution at ss, low resistors, 70 C (613 V on its body,
+* NG at -6 V) and the run started the generator at 57 x its current (Design notes, note 52)
+.tran 100n {tstop} 0 500n uic
 
 .control
 shell rm -f rout.raw

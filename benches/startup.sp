@@ -127,8 +127,11 @@ let ut = 8.617333e-5 * ($temp + 273.15)
 let v = (mv_end - mv_fin) / (n_dt * ut)
 echo "vcc_end_nut = $&v"
 meas tran mk_max max v(xdut.xsu.k) from=0 to=$&t_end > /dev/null
+meas tran mk_end avg v(xdut.xsu.k) from=$&ta to=$&t_end > /dev/null
 let khalf = 0.5 * vdd_set
-if mk_max > khalf
+* a kick that never ended (K still high at the end) has no release: no release figures, and the
+* outputs' figures below judge the run
+if (mk_max > khalf) & (mk_end < khalf)
   meas tran mt_rel when v(xdut.xsu.k)=$&khalf fall=last > /dev/null
   let trel = mt_rel
   let v = (trel - tramp) * 1e6
@@ -153,7 +156,7 @@ if mk_max > khalf
     echo "startup: 8 us after the kick's release lies before the ramp's end: no REF figure"
   end
 else
-  echo "startup: the kick signal K never rose above half the supply: no release figures"
+  echo "startup: the kick signal K never rose above half the supply, or never fell back: no release figures"
 end
 if guard = 1
   let settle = 100

@@ -10,12 +10,13 @@ each run's own log.
                                 --samples 100 --corner tt --point temp=27.0_vdd=0.8
 
 crossings: build/crossings/CORNER.RUN.out holds the output of one `signoff sim` (RUN is function,
-startup_lo, startup_hi, compliance, stability or open_output) with the command, its exit and its
-wall time appended by make; CORNER.RUN/spec/BENCH/POINT/ holds each run's logs (run.log of the
-deck, post.log of a post script, command.log of a command bench). Every "name = number" line of
-those logs is written out, a block a corner, bench and point, with the bench's own messages and
-signoff's row lines; then a table sets each figure beside the locked limit of the row it stands
-for. A run that signoff reports as failed, a missing output, an unexpected exit or a run with no
+startup_lo, startup_hi, compliance, stability, dropout_lo, dropout_hi or open_output) with the
+command, its exit and its wall time appended by make; CORNER.RUN/spec/BENCH/POINT/ holds each run's
+logs (run.log of the deck, post.log of a post script, command.log of a command bench). Every
+"name = number" line of those logs is written out, a block a corner, bench and point, with the
+bench's own messages and signoff's row lines; then a table sets each figure beside the locked
+limit of the row it stands for (or beside the project's own bar where no locked row holds it).
+A run that signoff reports as failed, a missing output, an unexpected exit or a run with no
 figure at all is a failure to run: it is recorded, and the exit status is 1. A run whose row
 figure is missing (a phase that did not settle) is recorded as "no figure" and counted as missed.
 Where signoff's own verdict on a row disagrees with the table, the record says so and the exit
@@ -53,12 +54,17 @@ RUNS = {
     "compliance": ("compliance", 1),
     "stability": ("stability", 2),
     "open_output": ("open_output", 1),
+    "dropout_lo": ("dropout", 1),
+    "dropout_hi": ("dropout", 1),
 }
 
 # the table: (run, point holding this, figure, label, locked row, or (bar, unit, source) where no
 # row holds the figure)
 # architecture, Other budgets, "range change": within 50 us of a RANGE edge (printed, unlocked)
 RANGE_BUDGET = ("max", 50, "us", "range budget")
+# the project's own rows of signoff/biasgen.toml (not locked): a dropout's return is a supply ramp
+DROPOUT_SETTLE = ("max", 2, "%", "row dropout_settle (the project's)")
+DROPOUT_DEAD = ("max", 0, "", "row dropout_dead (the project's)")
 TABLE = [
     ("function", "", "err_pct", "function err_pct", "function_all"),
     ("function", "", "range_up_settle_us", "function range_up_settle_us", RANGE_BUDGET),
@@ -67,6 +73,10 @@ TABLE = [
     ("startup_lo", "", "dead_outputs", "startup dead_outputs, low, 10 us", "startup_dead"),
     ("startup_hi", "", "settle_pct", "startup settle_pct, high, 10 us", "startup_settle"),
     ("startup_hi", "", "dead_outputs", "startup dead_outputs, high, 10 us", "startup_dead"),
+    ("dropout_lo", "", "settle_pct", "dropout settle_pct, low, 10 us returns", DROPOUT_SETTLE),
+    ("dropout_lo", "", "dead_outputs", "dropout dead_outputs, low, 10 us returns", DROPOUT_DEAD),
+    ("dropout_hi", "", "settle_pct", "dropout settle_pct, high, 10 us returns", DROPOUT_SETTLE),
+    ("dropout_hi", "", "dead_outputs", "dropout dead_outputs, high, 10 us returns", DROPOUT_DEAD),
     ("compliance", "", "err_lo_pct", "compliance err_lo_pct", "compliance_lo"),
     ("compliance", "", "err_hi_pct", "compliance err_hi_pct", "compliance_hi"),
     ("stability", "hi_range=0", "pm_deg", "stability pm_deg, low range", "stability"),
@@ -197,7 +207,8 @@ def netlists_of(path):
     plain = sorted(n for n, lay in cells.items() if not lay)
     words = []
     if drawn:
-        words.append("%s extracted from its layout" % ", ".join(drawn))
+        words.append("%s extracted from %s" % (", ".join(drawn),
+                                                "its layout" if len(drawn) == 1 else "their layouts"))
     if plain:
         words.append("%s schematic" % ", ".join(plain))
     return "; ".join(words)

@@ -4,7 +4,8 @@ Design review: each finding, its fix and the run that covers it
 The findings are those of the design review of the plan (R1 to R14), of its second review (S1 and
 S2 below: the second review's cases 1 and 2) and of the review of the first build and of the plan
 for the drawn array and the model (R15 to R20), and of the review of the start-up and REF driver
-redesign plan (R21 to R24), and of the start-up closure (R25 to R31). Severity: *high*, a row fails or the circuit does
+redesign plan (R21 to R24), of the start-up closure (R25 to R31), and of the review of the closure's
+landing: the dropout and the drawing plan (R32 to R37). Severity: *high*, a row fails or the circuit does
 not work; *medium*, a figure could be wrong or unguarded; *low*, a record or a document is missing.
 
 Sources of the figures: "signoff run" is the whole sign-off of CI (``make signoff``), in which every
@@ -359,3 +360,70 @@ recorded in doc/runs/. Each result names its run and netlist.
        sink units added, no bias branch
      - the iq row at each attempt; the signoff run
      - iq_lo 0.750 uA (0.744 before), against the 0.90 uA allowance and the 1 uA limit; met
+   * - R32
+     - a short supply dropout is not restarted within the row: slow_cold, low range, 1 us fall, 5 us
+       at 0 V, 10 us return: X coupled below VSS returns to 0.40 V (0.66 V from a cold start), K
+       stays low, the core starts by itself: 4.09 % 20 us after the return (3.66 % at sf_cold after a
+       0.1 us fall)
+     - high
+     - the start-up's power-on node re-armed by any dropout that stops the core, at no static
+       current: HOLD keeps the supply's last level and powers a detector (XLP from HOLD, XLN a DT
+       copy of the core's 1x side on NG) that ties X to VDD through XRA once the supply has fallen
+       and the core has stopped; X on XCX's top plate (netlist/startup.spice; Design notes, note 42)
+     - the dropout bench (benches/dropout.sp), rows dropout_settle and dropout_dead of the project
+       (signoff/biasgen.toml): five dropouts and dips, 10 us and 1 ms returns, both ranges, every
+       corner
+     - 0.74 % worst (slow_cold, low range, 10 us; signoff run, the start-up, range selector and
+       array extracted) against 2 % and the 1 % aim; 1 ms returns 0.003 % worst; no dead output;
+       4.09 % before the fix; met
+   * - R33
+     - the restored resistor TC disappears once the core is drawn (Magic names XRX the kit's
+       res_xhigh_po, simulated with no TC and no noise)
+     - high
+     - with the core, next: the sign-off's ``extracted = "path"`` with a make step that renames XRX's
+       device to the wrapper
+     - with the core, next (res_xhigh_po's R(T) in the simulated netlist within 0.5 % at 0 and 70 C)
+     - open: the core is a schematic, and res_tc holds the wrapper to the card (doc/runs/res_tc.txt)
+   * - R34
+     - benches and the model find the core's devices by schematic names
+     - high
+     - the start-up's comparator bench finds the core's devices by their connections
+       (benches/detector.py: the PMOS diode units on PG, the DT diode on NG, shorted dummies
+       skipped); the model bench and core.sp: with the core, next
+     - tests/test_detector.py (a renamed, renumbered netlist with a shorted dummy on NG); the
+       detector bench on the drawn start-up (signoff/startup.toml)
+     - detector: met; model and core bench: with the core, next
+   * - R35
+     - a dummy ring and XDR's own island enlarge NG's well
+     - medium
+     - the start-up's NG island drawn as small as the rules allow and counted in NG's well budget;
+       the core's pair with the core, next
+     - ``make well-caps`` (doc/runs/well_caps.txt)
+     - the start-up's NG island 172 um2 (XDR and XLN): kit junction 71.7 fF, 23.8 fF of it in
+       Magic's extraction, 48 fF (CDNGS) in the top; the core's estimate 2176 um2 (790 fF, CDNG),
+       the 24 um2 that it held for the replica taken out; the four agree within 5 %. PG's constant
+       and the start-up at sf_hot on the drawn core: with the core, next
+   * - R36
+     - a fault moved into a layout is caught only by a crash: an unlabelled K has no name to probe
+     - high
+     - every inner net that a bench reads labelled on metal in the start-up's top cell (K, X, W, KB,
+       HOLD, LOSS) and in range_sel's (RB); startup_injector_on_ng a patch of layout/startup.py
+     - the faults check of signoff run signoff/biasgen.toml
+     - the injector's drain drawn on NG (tests/faults/startup_injector_on_ng.patch, a patch of
+       layout/startup.py): caught by startup_dead with 4 dead outputs, after the start-up bench
+       stopped reading a release that never came (Design notes, note 51); range_sel's own fault
+       caught by LVS; the core's RK and IREF midpoint labels: with the core, next
+   * - R37
+     - R32's first budget allowed the failure it was written for (X at 0.6 VDD is 0.42 V at
+       slow_cold; the failure had X at 0.40 V with K low)
+     - high
+     - the budget as function: K rises and the kick runs after every dropout and dip that stops the
+       core, X within about 2 n UT of the cold start's level; X on XCX's top plate; the fix's
+       off-state leakage on X at ff, 70 C below XSP's hold
+     - the dropout bench's d<k>_kick, d<k>_x_nut, x_worst_nut and no_kick_cases (10 us returns, every
+       corner, both ranges); a DC operating point of the devices on X at ff, 70 C
+     - the kick runs in every 10 us return that leaves the core under a hundredth of its current;
+       X within -1.6 to +1.1 n UT of its cold-start level, except the 0.3 V dip at slow_cold,
+       -2.97 n UT (the core, left at 0.8 %, recovers by itself first; its outputs 0.36 % at 20 us):
+       about 2 n UT missed there by 1; XRA draws 0.4 to 0.8 pA from X against XSP's 85 pA least
+       hold (signoff run, extracted start-up; Design notes, Restart after a supply dropout)

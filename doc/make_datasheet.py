@@ -5,7 +5,8 @@
                                   [--runs doc/runs] [--out doc/datasheet.md] [--plots doc/plots]
 
 Inputs, every one required:
-- the last sign-off run of each configuration (signoff/biasgen.toml, signoff/mirror_array.toml):
+- the last sign-off run of each configuration (signoff/biasgen.toml and each drawn block's,
+  signoff/mirror_array.toml, signoff/startup.toml, signoff/range_sel.toml):
   SIGNOFF_DIR/NAME/spec/values.csv (row,where,value,unit,netlist) and SIGNOFF_DIR/NAME/report.json,
   whose inputs must be the sources of this tree (files under build/ excepted, which are rebuilt);
 - the configurations themselves and their included locked limits (tomllib): the rows, limits,
@@ -14,14 +15,15 @@ Inputs, every one required:
   model.equations.output_current for the curves and model.spread.chip_yield for the yield;
 - the records RUNS/mismatch_200.txt (make mismatch-200), RUNS/startup_curve.txt (make
   startup-curve), RUNS/noise.txt (the .noise estimate), and the PNGs doc/plots/startup_tt.png and
-  doc/plots/mirror_array_layout.png (make layout-png).
+  doc/plots/CELL_layout.png of each drawn block (make layout-png).
 
 The source of each figure (design review R20): values.csv says "schematic" whenever any block that
 a bench reaches has no layout, so each row is labelled here from the layout keys. A deck that
 includes netlist/biasgen.spice reaches every [[cell]] of its configuration; otherwise the cells
 whose schematic it includes or whose subcircuit it instantiates, and its `cell` key; a command
 bench reaches its `cell` list. The label is "schematic" (no block reached is drawn), "schematic
-with the extracted array" (some are: named), "extracted" (every block reached is drawn), and
+with the extracted start-up, range selector and array" (some are: named), "extracted" (every block
+reached is drawn), and
 "model against ..." for the rows of the model bench; figures of the model are "model".
 
 A missing or garbled input raises DatasheetError: the message says which and why, the exit status
@@ -47,14 +49,16 @@ ROOT = os.path.dirname(HERE)
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-CONFIGS = ("signoff/biasgen.toml", "signoff/mirror_array.toml")
+CONFIGS = ("signoff/biasgen.toml", "signoff/mirror_array.toml", "signoff/startup.toml",
+           "signoff/range_sel.toml")
 TOP_NETLIST = "netlist/biasgen.spice"
 TOP_CELL = "biasgen"
 PINS = ["VDD", "VSS", "RANGE", "OUT1", "OUT2", "OUT3", "OUT4"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_BENCH = "model"
 # how a drawn block is named in a label
-BLOCK_WORDS = {"mirror_array": "array"}
+BLOCK_WORDS = {"mirror_array": "array", "range_sel": "range selector", "startup": "start-up",
+               "ptat_core": "core"}
 COMPLIANCE_V = 0.25          # the specification's compliance voltage at the output pin
 YIELD_WINDOW_PCT = 35        # chip_yield's window about nominal
 SPREAD_KEYS = ("sigma_abs_lo_pct", "sigma_oo_lo_pct", "sigma_abs_hi_pct", "sigma_oo_hi_pct")
@@ -64,7 +68,7 @@ PLOT_NAMES = {"vout": "iout_vout.png", "temp": "iout_temp.png", "vdd": "iout_vdd
               "mismatch": "mismatch_200.png"}
 CORNER_COLOURS = ("#1f4e9c", "#2a9d3a", "#d62728", "#ff9900", "#8e44ad", "#17becf")
 STARTUP_PNG = "doc/plots/startup_tt.png"
-LAYOUT_PNG = "doc/plots/mirror_array_layout.png"
+LAYOUT_PNG = "doc/plots/%s_layout.png"    # a drawn block's picture (make layout-png)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*)\s*=\s*(%s)\s*$" % NUMBER)
 
@@ -217,7 +221,9 @@ def netlist_label(cfg, blocks):
         return "schematic"
     if len(drawn) == len(blocks):
         return "extracted"
-    return "schematic with the extracted " + " and ".join(BLOCK_WORDS.get(c, c) for c in drawn)
+    words = [BLOCK_WORDS.get(c, c) for c in drawn]
+    listed = words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+    return "schematic with the extracted " + listed
 
 
 def row_source(cfg, spec, root=ROOT):
@@ -786,8 +792,9 @@ def check_present(args, cfgs, root=ROOT):
              (os.path.join(args.runs, "startup_curve.txt"), "make startup-curve"),
              (os.path.join(args.runs, "noise.txt"), "the .noise estimate"),
              (os.path.join(root, STARTUP_PNG), "make startup-curve"),
-             (os.path.join(root, LAYOUT_PNG), "make layout-png"),
              (os.path.join(root, "signoff", "pending"), "the open items")]
+    need += [(os.path.join(root, LAYOUT_PNG % c), "make layout-png")
+             for c in cfgs[0].cells if cfgs[0].drawn(c)]
     missing = ["%s (%s)" % (_shown(p, root), how) for p, how in need if not os.path.isfile(p)]
     try:
         importlib.import_module("model.spread")
@@ -830,8 +837,8 @@ def read_inputs(args, root=ROOT):
     d.mm_label = netlist_label(d.cfg, reached_blocks(d.cfg, "mismatch", root)[0])
     d.su_label = netlist_label(d.cfg, reached_blocks(d.cfg, "startup_curve", root)[0])
     d.startup_png = os.path.join(root, STARTUP_PNG)
-    d.layout_png = os.path.join(root, LAYOUT_PNG)
-    d.sizes = {p: plot_png.check(p) for p in (d.startup_png, d.layout_png)}
+    d.layout_pngs = [(c, os.path.join(root, LAYOUT_PNG % c)) for c in d.cfg.cells if d.cfg.drawn(c)]
+    d.sizes = {p: plot_png.check(p) for p in [d.startup_png] + [p for _c, p in d.layout_pngs]}
     vdds = [c["vdd"] for c in d.cfg.corners]
     temps = [c["temp"] for c in d.cfg.corners]
     d.supply = "%g to %g V" % (min(vdds), max(vdds))
@@ -868,11 +875,12 @@ def section_head(d, w):
       % (d.param_label, ", ".join(d.recs), "; ".join(d.gens)))
     w("- the records %s, %s and %s, and the pictures %s and %s."
       % (_shown(d.mm["path"], d.root), _shown(d.su["path"], d.root),
-         _shown(d.noise["path"], d.root), STARTUP_PNG, LAYOUT_PNG))
+         _shown(d.noise["path"], d.root), STARTUP_PNG,
+         ", ".join(_shown(p, d.root) for _c, p in d.layout_pngs)))
     w("")
     w("Every figure names its source: **model** (the Python model), **schematic** (transistor "
-      "netlists), **schematic with the extracted array** (the whole generator with the mirror "
-      "array extracted from its layout by Magic and the other blocks as schematics), "
+      "netlists), **schematic with the extracted ...** (the whole generator with the blocks named "
+      "extracted from their layouts by Magic and the other blocks as schematics), "
       "**extracted** (every block that the bench reaches is extracted from its layout).")
     w("")
 
@@ -1020,12 +1028,13 @@ def section_curves(d, w):
             got.append("%s %s%s" % (what, st, (": " + "; ".join(items)) if items else ""))
         drawn_runs.append("%s in `signoff run %s` (%s): %s"
                           % (", ".join(cells), cfg.path, info["folder"], ", ".join(got)))
-    w("**Layout of the mirror array**, drawn by layout/mirror_array.py, picture by "
-      "layout/plot_layout.py (make layout-png). Checks of the drawn block: %s."
+    w("**Layout** of the drawn blocks, each drawn by its script layout/CELL.py, pictures by "
+      "layout/plot_layout.py (make layout-png). Checks of the drawn blocks: %s."
       % ("; ".join(drawn_runs) or "none in the runs read"))
     w("")
-    w("![mirror array layout](%s)" % _link(a.out, d.layout_png))
-    w("")
+    for cell, png in d.layout_pngs:
+        w("![%s layout](%s)" % (BLOCK_WORDS.get(cell, cell), _link(a.out, png)))
+        w("")
 
 
 def section_usage(d, w):

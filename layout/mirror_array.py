@@ -20,6 +20,11 @@ import sys
 
 import gdstk
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import (L, RES_S, box, g, label, licons, mcon, mim, ring,  # noqa: E402
+                        serpentine_extracted_length, serpentine_run_length, stack12, via1,
+                        write_gds)
+
 # ---------------------------------------------------------------------------------------------
 # Placement table
 # ---------------------------------------------------------------------------------------------
@@ -153,59 +158,6 @@ RING_NW = 2.0           # n-well ring width: over the deep n-well's edge 0.4 out
 REF_BUS_X, IBIAS_BUS_X = (-1.6, -1.3), (-0.95, -0.65)   # metal-1 buses left of the array
 REF9_BUS_X = (81.05, 81.35)
 VSS_BUS_X = (65.25, 65.55)      # metal 2, over the n-well strip between REF and REF9
-
-# GDS layers (sky130A.lyp)
-L = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "rpm": (86, 20), "poly.res": (66, 13),
-    "m1.label": (68, 5),
-}
-
-
-def g(v):
-    """Snap to the 5 nm grid (x.1b)."""
-    return round(round(v / 0.005) * 0.005, 3)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    a, b = L[layer]
-    cell.add(gdstk.rectangle((g(min(x0, x1)), g(min(y0, y1))), (g(max(x0, x1)), g(max(y0, y1))), layer=a, datatype=b))
-
-
-def cuts(cell, layer, x0, y0, x1, y1, size, space):
-    """As many square cuts as fit in the box, centred in it."""
-    nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-9) + 1)
-    ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-9) + 1)
-    sx = x0 + (x1 - x0 - (nx * size + (nx - 1) * space)) / 2
-    sy = y0 + (y1 - y0 - (ny * size + (ny - 1) * space)) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x, y = g(sx + i * (size + space)), g(sy + j * (size + space))
-            box(cell, layer, x, y, x + size, y + size)
-
-
-def licons(cell, x0, y0, x1, y1):
-    cuts(cell, "licon", x0, y0, x1, y1, 0.17, 0.17)     # licon.1 0.17, licon.2 0.17
-
-
-def mcon(cell, x, y):
-    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)   # ct.1 0.17
-
-
-def via1(cell, x, y):
-    """Via 1 with its metal-1 and metal-2 pads: 0.085 on two sides, 0.055 on the others."""
-    box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)   # via.1a 0.15
-    box(cell, "m1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)         # via.4a, via.5a; m1.6 area
-    box(cell, "m2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)         # m2.4, m2.5
-
-
-def label(cell, layer, text, x, y):
-    a, b = L[layer + ".label"]
-    cell.add(gdstk.Label(text, (g(x), g(y)), layer=a, texttype=b))
-
 
 # ---------------------------------------------------------------------------------------------
 # Unit cells (device, contacts, p-tap strip and the local interconnect that ties gate to tap)
@@ -416,24 +368,6 @@ def draw_wells(top):
     ring(top, "tap", ox0 - 0.59, oy0 - 0.59, ox1 + 0.59, oy1 + 0.59, 0.29, "psdm", "m1")
 
 
-def ring(top, layer, x0, y0, x1, y1, w, implant, metal):
-    """A closed ring of tap w wide, outer edge at the box, contacted along its length."""
-    sides = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
-    for a, b, c, d in sides:
-        box(top, layer, a, b, c, d)
-        box(top, implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-        box(top, "li", a + 0.045, b + 0.045, c - 0.045, d - 0.045)
-        box(top, metal, a - 0.05, b - 0.05, c + 0.05, d + 0.05)
-        if c - a > d - b:       # horizontal side: contacts 0.12 from its ends
-            licons(top, a + 0.12, b + 0.06, c - 0.12, d - 0.06)
-            for x in range(int(a) + 1, int(c)):
-                mcon(top, x, (b + d) / 2)
-        else:                   # vertical side: contacts clear of the corners
-            licons(top, a + 0.06, b + w + 0.2, c - 0.06, d - w - 0.2)
-            for y in range(int(b) + 1, int(d)):
-                mcon(top, (a + c) / 2, y)
-
-
 def wire_unit(top, u):
     """Per-unit wiring: dummies tied to their island's net in li; live units onto their bands."""
     x, y = u["xy"]
@@ -552,7 +486,7 @@ MIM_C0 = 0.9            # its lower-left corner: over the REF array's lower-left
 
 RZ_W, RZ_L = 0.35, 640.0     # XRZ as in the schematic: w 0.35 (the kit's narrowest), l 640
 RZ_N = 7                # runs: odd, so its ends lie at the bottom (CCX) and the top (REF)
-RZ_S = 0.48             # run to run, as the kit's serpentine PCell draws it (res_spacing)
+RZ_S = RES_S            # run to run, as the kit's serpentine PCell draws it (res_spacing)
 RZ_X0 = -3.65           # right edge of run 0: 0.66 from the VSS p-tap ring (poly.9, 0.48), its
                         # psdm 0.425 from the ring's (psdm.1, 0.38)
 RZ_HEAD = 2.08          # contact head: licon 0.19 x 2.0 (the kit's precision resistor contact),
@@ -561,21 +495,14 @@ RZ_HEAD = 2.08          # contact head: licon 0.19 x 2.0 (the kit's precision re
 
 def rz_run_length():
     """The height H between the outer edges of the bottom and top bends that makes Magic extract
-    l = RZ_L. Magic measures a high_po from contact edge to contact edge (its "l + 0.16": the
-    xpc that it grows 0.08 into the body at each end) and counts each corner square as half a
-    square; with the end contacts level with the bends' outer edges:
-        l = 2 (H - w) + (N - 2) (H - 2 w) + (N - 1) s + 2 (N - 1) w / 2 = N H - (N - 1) (w - s)
-    (the kit's own 4-run PCell extracts by the same count)."""
-    return g((RZ_L + (RZ_N - 1) * (RZ_W - RZ_S)) / RZ_N)
+    l = RZ_L (primitives.serpentine_run_length)."""
+    return serpentine_run_length(RZ_L, RZ_W, RZ_N, RZ_S)
 
 
 def rz_extracted_length(h, n=RZ_N, inset=0.0):
-    """Magic's l for n runs of height h (outer edges of the bends): straight pieces between the
-    corner squares, half a square a corner, from contact edge to contact edge; inset is how far
-    inside the bends' outer edges each end's contact edge lies (0 here)."""
-    w, s = RZ_W, RZ_S
-    straight = 2 * (h - w - inset) + (n - 2) * (h - 2 * w) + (n - 1) * s
-    return straight + 2 * (n - 1) * 0.5 * w
+    """Magic's l for n runs of height h (outer edges of the bends); inset is how far inside the
+    bends' outer edges each end's contact edge lies (0 here)."""
+    return serpentine_extracted_length(h, RZ_W, n, RZ_S, inset)
 
 
 def rz_runs():
@@ -635,29 +562,13 @@ def draw_rz(top):
     via1(top, xb, yr)
 
 
-def stack12(top, x, y):
-    """Via 1 and via 2 stacked, with their metal-1, metal-2 and metal-3 pads."""
-    box(top, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)             # via2.1a 0.2
-    box(top, "m2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    box(top, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    box(top, "m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    box(top, "m3", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-
-
 def draw_mim(top):
     """XCC, 29.6 x 29.6 um MIM over the REF array's lower-left units: metal-3 bottom plate (CCX),
     capm, metal-4 top plate (IREF). The bottom plate reaches XRZ through a metal-3 tab at its
     left (draw_rz); the top plate reaches the IREF band through a metal-4 strap and a via stack
     in column 0 of the CB rows."""
     c0, c1 = MIM_C0, MIM_C0 + MIM_SIDE
-    box(top, "capm", c0, c0, c1, c1)
-    box(top, "m3", c0 - 0.14, c0 - 0.14, c1 + 0.14, c1 + 0.14)   # capm.3: 0.14
-    box(top, "m4", c0, c0, c1, c1)
-    n = int((MIM_SIDE - 0.5 - 0.14 - 0.2) / 2.0) + 1
-    for i in range(n):
-        for j in range(n):
-            x, y = c0 + 0.5 + 2.0 * i, c0 + 0.5 + 2.0 * j           # capm.4: 0.14 and more
-            box(top, "via3", x, y, x + 0.2, y + 0.2)
+    mim(top, c0, c0, MIM_SIDE)
     # top plate to IREF: metal-4 strap up to a via stack on the IREF band
     xs, ys = 1.3, XMF_Y + sum(XMF_IREF_Y) / 2
     box(top, "m4", c0, c1 - 1.0, xs + 0.4, ys + 0.4)
@@ -669,10 +580,7 @@ def draw_mim(top):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/mirror_array.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    build().write_gds(out)
-    print(f"wrote {out}")
+    write_gds(build, "mirror_array")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 * wire_loads: estimated wiring capacitance of the nets between the blocks (schematic only).
-* Ports: VSS NG PG PGB IREF IBIAS REF REF9 OUT1 OUT2 OUT3 OUT4 (the drawn array's own wiring is extracted)
+* Ports: VSS NG PG PGB IREF IBIAS REF REF9 OUT1 OUT2 OUT3 OUT4 (the drawn array's, start-up's and range
+* selector's own wiring is extracted; these are the nets between the blocks)
 .subckt wire_loads VSS NG PG PGB IREF IBIAS REF REF9 OUT1 OUT2 OUT3 OUT4
 * about 0.1 fF/um of metal 1-2 at minimum width, lengths from the planned floorplan
 CNG   NG   VSS 10f  $ core to start-up net, 100 um

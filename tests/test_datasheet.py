@@ -71,7 +71,7 @@ def test_label_some_drawn_names_them(tmp_path):
     cfg = mini_project(tmp_path, ["mirror_array"], TOP_DECK)
     assert label(cfg, tmp_path) == "schematic with the extracted array"
     cfg = mini_project(tmp_path, ["mirror_array", "startup"], TOP_DECK)
-    assert label(cfg, tmp_path) == "schematic with the extracted startup and array"
+    assert label(cfg, tmp_path) == "schematic with the extracted start-up and array"
 
 
 def test_label_all_reached_drawn(tmp_path):
@@ -108,11 +108,12 @@ def test_label_model_rows(tmp_path):
 def test_labels_of_the_project_configurations():
     big = ds.load_config("signoff/biasgen.toml")
     arr = ds.load_config("signoff/mirror_array.toml")
-    for row in ("function_tt", "iout_hi", "stability", "startup_settle", "rout_hi_mismatch"):
-        assert ds.row_source(big, big.spec(row)) == "schematic with the extracted array", row
+    drawn = "schematic with the extracted start-up, range selector and array"
+    for row in ("function_tt", "iout_hi", "stability", "startup_settle", "rout_hi_mismatch",
+                "dropout_settle"):
+        assert ds.row_source(big, big.spec(row)) == drawn, row
     for row in ("model_lo", "model_hi"):
-        assert ds.row_source(big, big.spec(row)) == \
-            "model against schematic with the extracted array"
+        assert ds.row_source(big, big.spec(row)) == "model against " + drawn
     assert ds.row_source(arr, arr.spec("array_compliance")) == "extracted"
 
 
@@ -291,6 +292,10 @@ def project_inputs(tmp_path, monkeypatch):
     _sign_off_run(str(tmp_path / "signoff" / "biasgen"), big, pts)
     _sign_off_run(str(tmp_path / "signoff" / "mirror_array"), arr,
                   [("array_compliance", "tt", 0.19), ("array_compliance", "slow_hot", 0.68)])
+    _sign_off_run(str(tmp_path / "signoff" / "startup"), ds.load_config("signoff/startup.toml"),
+                  [("trip_x", "tt", 0.65), ("trip_x", "fast_hot", 0.60)])
+    _sign_off_run(str(tmp_path / "signoff" / "range_sel"), ds.load_config("signoff/range_sel.toml"),
+                  [("range_settle", "tt", 9.0), ("range_settle", "slow_cold", 10.9)])
     runs = tmp_path / "runs"
     runs.mkdir()
     for name in ("mismatch_200.txt", "startup_curve.txt"):
@@ -319,7 +324,7 @@ def test_generator_writes_the_datasheet(project_inputs, capsys):
     assert "| met |" in rows["function_all"] and "slow_cold" in rows["function_all"]
     assert "41.1 MOhm" in rows["rout_hi"] and "21.1 MOhm (x 2.06)" in rows["rout_hi"]
     assert rows["model_lo"].rstrip().endswith(
-        "| model against schematic with the extracted array |")
+        "| model against schematic with the extracted start-up, range selector and array |")
     assert rows["array_compliance"].rstrip().endswith("| extracted |")
     assert "unmet (pending [1])" in rows["startup_settle"]
     assert "stretch" in rows["vdd_0v6"] and "not run" in rows["vdd_0v6"]

@@ -4,51 +4,30 @@ units of each island against the schematic (netlist/mirror_array.spice), and the
 the compensation's MIM XCC and serpentine XRZ against the schematic's."""
 
 import copy
-import importlib.util
 import os
 import re
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-_spec = importlib.util.spec_from_file_location("mirror_array_layout", os.path.join(ROOT, "layout", "mirror_array.py"))
-layout = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(layout)
+from blocks import ROOT, instances, layout_script
+
+layout = layout_script("mirror_array")
 
 OUTPUTS = ["OUT1", "OUT2", "OUT3", "OUT4"]
 
 
 # ---- the checks -------------------------------------------------------------------------------
-def schematic_device(name, path=os.path.join(ROOT, "netlist", "mirror_array.spice")):
+def schematic_device(name):
     """(nets, {parameter: value}) of one instance in subckt mirror_array."""
-    inside = False
-    for line in open(path):
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "mirror_array"
-        elif inside and words[0] == name:
-            params = dict(w.split("=") for w in words if "=" in w)
-            nets = [w for w in words[1:] if "=" not in w][:-1]
-            return nets, {k: float(v) for k, v in params.items()}
-    raise AssertionError(f"{name} not in the schematic")
+    found = instances("mirror_array").get(name)
+    if found is None:
+        raise AssertionError(f"{name} not in the schematic")
+    return list(found[0]), found[2]
 
 
-def schematic_nfets(path=os.path.join(ROOT, "netlist", "mirror_array.spice")):
+def schematic_nfets():
     """{instance: (drain, gate, source, body)} of the NMOS in subckt mirror_array."""
-    devices, inside = {}, False
-    for line in open(path):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "mirror_array"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].upper().startswith("X") and "nfet" in line:
-            devices[words[0]] = tuple(words[1:5])
-    return devices
+    return {n: nets[:4] for n, (nets, model, _) in instances("mirror_array").items() if "nfet" in model}
 
 
 def mismatched_units(units, devices):

@@ -147,6 +147,22 @@ The kick (R23, R30). While K is high:
   18 mV (25 mV after the release): NG leading pulls PG on after the release.
 Both stop when K falls at the threshold.
 
+Re-arm after a supply dropout (design review R32, R37; note 42). A dropout couples X below VSS through
+XCX; with the supply gone no device can bring X back within a threshold of VSS, so on the return X
+would rise from there and stop short of the level that powers the comparator. Five devices re-arm it
+at no static current:
+- HOLD keeps the supply's last level: XHC, a DT NMOS diode in a p-well at VDD, charges XCH (about
+  130 fF) to 0.09 to 0.15 V under VDD 100 us after a ramp, and blocks once VDD falls below HOLD;
+- XLP, a DT PMOS powered from HOLD with its gate on VDD, raises LOSS once VDD has fallen below HOLD;
+  XLN, a DT copy of a quarter of the core's 1x side on NG, holds LOSS at VSS while the core runs, so
+  LOSS rises only where the core has stopped (note 43);
+- XRA ties X to VDD while LOSS is up: X is lifted to VDD within 0.1 us of the fall and follows VDD
+  until the core's return lifts NG, so XCX is as empty as at a cold start and X rises through it to
+  its cold-start level. In normal operation LOSS sits at VSS and XLN in triode with no drain voltage.
+The dropout bench (below) holds the outputs 20 us after each return; in every 10 us return that
+leaves the core below a hundredth of its current the kick runs and X is within 2.1 n UT of its
+cold-start level (Restart after a supply dropout, below).
+
 REF is not held during the start (Start-up closure, below). The redesign held REF at VSS and fed
 DREF while K was high, to pre-charge the REF driver's 8 pF Cc: at sf_cold the pre-charge was too
 weak to charge it by the release and REF rose from zero with a 24 to 46 kHz loop, and at the fast-NMOS
@@ -275,12 +291,43 @@ contacts lying on its poly, note 41). The drawn array passes both DRC decks and 
 what every whole-generator row simulates. REF's own extracted capacitance fell from 1202 to 754 fF
 with the MIM's plate off it; CCX carries 122 fF of wiring, 75 fF of it to IREF.
 
+### Layout of the start-up and the range selector
+
+Each block has one gdstk script that places its devices from a table at its top and straps them
+in metal 1 and 2 (layout/startup.py, layout/range_sel.py, `make layout`); the drawing primitives
+that the three scripts share (layers, grid, boxes, contacts and vias with their pads, labels, tap
+strips and rings, MOS fingers and gate bars, the MIM's plates, wires, the serpentine's length
+arithmetic) live in layout/primitives.py, and what is placed where stays in each script. Every port
+and every inner net that a bench reads is labelled on metal in the block's top cell (design review
+R36): the start-up's X, W, K, KB, HOLD and LOSS; range_sel's RB.
+
+The start-up (33.4 x 44.5 um, 1485 um2 against a budget of 3,000): at the bottom the replica's
+resistor XRD, a res_high_po serpentine of eleven runs with a dummy strip above and below, between
+two VSS p-tap strips on plain substrate; the substrate NMOS in one row above it; a channel that holds
+the gate contacts and three metal-1 tracks; one deep n-well (666 um2) whose n-well is at VDD but for
+two isolated p-well islands: the PMOS row along its bottom edge, the NG island (172 um2: the replica
+XDR and XLN, DT, body = gate = NG, tapped to NG) above it, XIN above that, and beside XLP the VDD
+island of XHC (9.5 um2). XDC is drawn as three fingers of 8 um under XDR's columns, so that W runs
+straight up between them: the kit's PMOS models are binned at W = 7 um, and four fingers of 6 um
+moved the DC trip to 0.47 at tt (note 49). The MIM XCX (X on metal 4, its top plate) lies over the
+PMOS row and the NG island; XCH (HOLD on metal 4) over the serpentine. NG and PG leave on the left
+edge, which faces the core.
+
+The range selector (20.0 x 23.1 um, 463 um2 against 1,500): two rows as a standard cell is drawn,
+the NMOS over a VSS p-tap strip, the PMOS in one n-well at VDD under an n-tap strip, and between them
+a channel with every gate contact and the RB and RANGE tracks. The pass gate XTN over XTP at the
+left, each 20 fingers of 10 um, REF9 on the 11 outer columns and REF on the 10 inner; their bands
+join on two metal-2 verticals on the left edge, where REF and REF9 face the array. XTP stays: without
+it the falling RANGE edge at 0.6 V took 25.1 us against 18.4 us at slow_cold, and the phase margin
+moved by under half a degree (signoff sim, function and stability at slow_cold and sf_cold).
+
 ### Wire loads and well parasitics
 
 Both sit on port nets in the top level only (schematic only), so that a drawn block's schematic
 stays clean for LVS.
 
-netlist/wire_loads.spice holds the estimated wiring capacitance of the nets between the blocks, from
+netlist/wire_loads.spice holds the estimated wiring capacitance of the nets between the blocks (the
+drawn array's, start-up's and range selector's own wiring comes from their extractions), from
 the planned floorplan at about 0.1 fF/um of metal 1-2 at minimum width: nets between blocks 100 um
 (10 fF); PG and PGB run along 28 PMOS units (30 fF); each output has 100 um of routing from the
 array to its pin (10 fF). Before the array was drawn, REF and IBIAS (CB) also carried 20 fF each for
@@ -294,10 +341,11 @@ area and perimeter (.ac at 0.45 V and 0.8 V reverse, tt):
 
 | well | contents | area, perimeter | kit junction | in the top |
 |---|---|---|---|---|
-| NG | the core pair, 9 units of W/L 24/6, and the start-up's replica XDR (not drawn; estimate made for its first W/L 66/2, kept for 54/2: some 24 um2 of its 2200 high) | 2200 um2, 320 um | 0.80 pF | CDNG 0.80 pF |
+| NG, the core's | the core pair, 9 units of W/L 24/6 (not drawn; the estimate of 2200 um2 less the some 24 um2 that it held for the start-up's replica) | 2176 um2, 320 um | 0.79 pF | CDNG 0.79 pF |
+| NG, the start-up's | the drawn island of XDR and XLN (DT on NG) | 172 um2, 54 um | 71.7 fF | CDNGS 48 fF (Magic extracts 24.0 fF NG-VDD) |
 | REF | the drawn REF island, 49.5 units and 32 dummies | 4280 um2, 268 um | 1.44 pF | CDREF 0.89 pF |
 | REF9 | the drawn REF9 island, 13 units and a dummy | 757 um2, 131 um | 0.28 pF | CDR9 0.18 pF |
-| deep n-well | the core's (not drawn; estimate) | 2600 um2, 204 um | 0.27 pF | CDNW 0.27 pF |
+| deep n-well | the core's (not drawn; estimate); the array's and the start-up's (666 um2) are extracted | 2600 um2, 204 um | 0.27 pF | CDNW 0.27 pF |
 
 Magic's extraction of the drawn array carries each island's p-well to deep n-well capacitance at
 its tech file's fixed 120 aF/um2 (0.55 pF on REF, 0.10 pF on REF9), about a third of the kit's
@@ -417,6 +465,21 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
   instant lies after the ramp's end (in a 1 ms ramp the kick ends while the supply still rises). A run whose kick never rose
   (K below half the supply throughout, as the core may start by itself in a slow ramp) prints no
   release figures, and says so.
+- **dropout** (dropout_settle, dropout_dead, the project's own rows, over trise 10 us and 1 ms x
+  hi_range 0 and 1): the supply ramps up in trise, settles 100 us, then drops out and returns five times,
+  each return a ramp of trise and each case 80 us after the previous one's instant: 1, a 1 us fall and
+  5 us at 0 V; 2, a 0.1 us fall and 0.5 us at 0 V; 3, a 10 us fall and 50 us at 0 V; 4, 50 us at 0.3 V;
+  5, 2 us at 0.4 V. d<k>_settle_pct is the worst 100 |I(return's end + 20 us) - I_settled| / I_settled
+  over the outputs, I_settled the mean over 2 us just before the fall, which must move under 0.1 %
+  against 10 us earlier (else no figure); settle_pct is the worst over the five; dead_outputs counts
+  outputs below 10 % of nominal before a fall or at the end. For the start-up's function (design
+  review R37) it prints, per case: d<k>_core_nut, NG at the instant the supply starts to return against
+  its settled value in n UT (n = 1.15; NG is the gate of the core's 1x side, a DT diode with its source
+  at VSS), d<k>_stopped (1 below -ln 100, a hundredth of the core's current), d<k>_kick (K above half
+  the supply between the return and the instant), d<k>_x_mv and d<k>_x_nut (X as the supply rises
+  through 0.6 of its set value, against x_cold_mv, the same point of the cold ramp, in n UT with n =
+  1.3), d<k>_x_peak_mv; x_worst_nut and no_kick_cases over the stopped cases. A 1 ms return runs with
+  a 1 us step ceiling (100 ns otherwise).
 - **detector** (no row; `make detector`): a script, benches/detector.py. It settles the whole
   generator from a 10 us ramp to read the core current I0 (IREF through the model's probe top),
   then sets the start-up block alone at its power-on state (X at VDD) with PG and NG from copies of
@@ -880,6 +943,74 @@ it. e_j is 0.15 % at 27 C and 2.2 % at 70 C at tt.
     poly's end, and a test of the script (test_resistor_contacts_on_its_poly) that fails on the
     slipped geometry.
 
+42. **A short supply dropout was not restarted within the row** (design review R32). Powered and
+    settled at slow_cold, the supply fell to 0 V in 1 us, stayed 5 us and returned in 10 us: the fall
+    coupled X to -0.40 V through XCX and the junctions brought it back only to -0.24 V; on the return X
+    reached 0.40 V (0.66 V from a cold start), XSW left the replica unpowered, PG, coupled to -0.25 V,
+    made XDC pull W up, K stayed low and the core crept up by itself from 37 nA: 4.09 % (low range)
+    20 us after the return; 3.66 % at sf_cold after a 0.1 us fall. With the supply gone a clamp conducts
+    only with a threshold of forward bias, so no passive device can empty XCX. Fix: HOLD, a node that
+    keeps the supply's last level, powers a detector that ties X to VDD once the supply has fallen and
+    the core has stopped (netlist/startup.spice, XHC, XCH, XLP, XLN, XRA); X on XCX's top plate.
+    0.77 % worst over every corner, case and range (Restart after a supply dropout, below).
+43. **A dropout detector against VDD alone tripped 0.02 to 0.27 V below HOLD over the corners.** The
+    first re-arm's pull-down sat on VDD: it competed with the detector's PMOS on two thresholds, so the
+    trip moved with both (DC sweep: HOLD - VDD 0.18 to 0.23 V at the cold corners, 0.02 to 0.07 V at
+    fast_hot). It missed a 50 us dip to 0.3 V at sf_cold (LOSS at 15 to 60 mV, 1.22 %) and would have
+    fired on a 0.07 V supply step at fast_hot. Fix: the pull-down is a DT copy of the core's 1x side on
+    NG, so LOSS rises only where the core current has collapsed; the detector needs no threshold of its
+    own.
+44. **The dropout bench read the core as stopped from quantities that do not show it.** The outputs
+    fall below a tenth at a 0.4 V supply because the output stacks lack headroom while the core still
+    runs; PG is coupled below VSS at 0 V supply, so its VSG read as running while nothing conducted;
+    NG's least value falls just after the fall and recovers during a dip. Fix: NG at the instant the
+    supply starts to return, against its settled value (read at that instant: a window of 0.2 us
+    held no time point of a 1 ms return, and those runs gave no figure); a core left above a
+    hundredth of its current by a shallow dip restarts by itself within 0.1 % (cases 4 and 5 at tt
+    and the hot corners).
+
+## Range selector and start-up drawn
+
+45. **Magic found 115 licon.9 + psdm.5a errors in range_sel.** The poly contacts on the PMOS side of
+    the gate channel sat 0.21 um from p+ diffusion, and Magic needs 0.235 (KLayout's deck passed
+    them). Fix: the RANGE track 0.04 um lower, the contacts 0.25 um from the PMOS diffusion.
+46. **The pass gate's PMOS came out as 22 devices in LVS** (KLayout 20 and Magic 40 poly.2 errors).
+    After the move above, XTP's gate bar sat 0.04 um below its fingers' poly ends, so the fingers
+    were no longer joined. Fix: each finger's poly drawn down to its bar.
+47. **A range-change figure outside its phase read 0, not nothing.** ngspice's `meas avg` over a window
+    past the run's data returns 0 instead of failing, so a guard that waited for a failed measure
+    never fired. Fix: benches/range_change.sp checks that both windows lie inside the phase before it
+    measures, and prints no figure otherwise.
+48. **The layout picture's title named a legend entry.** plot_layout.py reused the cell's name as
+    its legend loop's variable. Fix: the loop's variable renamed; the top cell is taken from the GDS
+    file's name, so the script draws every block.
+
+49. **The start-up's first GDS tripped at 0.47 of the core current (0.65 on the schematic, tt).**
+    XDC was drawn as four fingers of 6 um; the kit's PMOS models are binned at W = 7 um, so the
+    fingers fell into another bin than the schematic's one 24 um device. Fix: three fingers of 8 um,
+    and the schematic's XDC (nf = 3) and XDR (nf = 6) as drawn; a test of the script keeps every
+    finger in its schematic device's bin. The schematic itself moved: the trip at sf_cold is now
+    0.76 (0.71 before), inside R22's 0.6 to 0.85.
+50. **Four DRC findings while drawing the start-up.** capm.2b and capm.11: XCX's plates within 1.2
+    and 1.34 um of X's via stack (the MIM moved 0.2 um); li.3: the top and right n-tap strips' li
+    ended 0.09 um apart where they meet (one li piece joins them); LU.3: XDC's p+ more than 15 um from
+    an n-tap (a third n-tap strip on the deep n-well's left edge).
+51. **The planted injector fault voided the start-up run instead of failing it.** With XI's drain
+    drawn on NG the kick never ends, K stays high, and the bench's "K's last fall" measure found
+    nothing, on which the release figures rest: ngspice stopped, and a crash is not a catch (design
+    review R36). Fix: benches/startup.sp reads the release only where K rose and fell back by the end;
+    otherwise it says so and prints no release figure, and dead_outputs (4) catches the fault.
+
+52. **The compliance and rout benches started from an operating point, not from 0 V.** Unlike every
+    other bench of the harness, their transients lacked `uic`, so ngspice first solved an operating
+    point with the supply at 0 V. At ss with low resistors, 70 C (make crossings, with the start-up
+    and range selector extracted) it fell on res_xhigh_po's false solution (613 V on its body, NG at
+    -6 V; kit notes), and the transient started the generator at 57 x its current: 11.4 uA an output
+    in the low range, compliance reading the failing 100 %. A rerun of the same deck in ngspice
+    without signoff's compatibility mode found the true one, so the earlier records could not show
+    it. Fix: `uic` in benches/compliance.sp and benches/rout.sp, a power-up from all nodes at 0 as the
+    harness says; 0.46 / 0.45 % at that crossing.
+
 ## Start-up settling (row startup_settle)
 
 The row asks every output within 2 % of its final value 20 us after the supply ramp ends, after
@@ -1268,6 +1399,72 @@ at the cold corners, but the low range over-driven (note 39); dropped.
 Line at the crossings, which no allowance covers and the specification's 5 % does: 4.41 % (ss_rlow_0c)
 and 4.17 % (fs_0c), high range, on the schematic array, 4.91 and 4.74 % on the drawn array before its
 redraw (attempt 2).
+
+### Restart after a supply dropout (design review R32, R37)
+
+The locked start-up rows start every run from zero charge; a supply that drops out and returns
+leaves the nodes where the fall coupled them. The dropout bench (Bench harness, above) runs five
+dropouts and dips in one run; its row dropout_settle holds each return to the start-up row's 2 % at
+20 us (aim 1 %). All runs below are `signoff sim` of the whole generator with the extracted array and
+the start-up as a schematic; the attempts' figures are the bench's, 10 us returns.
+
+**Looking first** (the bench's deck copied to save X, K, W, PG, NG, REF, DREF and, once they
+existed, HOLD and LOSS, run directly in ngspice with the sign-off's kit sections; slow_cold, low
+range, case 1; times from the fall's start). Before the fall X sat at 20 mV, emptied by XSN. The fall
+coupled X to -0.40 V and PG to -0.40 V; after 5 us at 0 V the junctions had brought X back only to
+-0.24 V. On the return X rose with the supply to 0.40 V (0.66 V from a cold start), XSW barely
+powered the replica, and PG, starting from -0.25 V, made XDC pull W up with the supply: K stayed at
+VSS. The core crept up by itself: 58 nA at the return's end, 37 nA 5 us later, 150 nA only at 23 us.
+Other cases: a 0.1 us fall with 0.5 us at 0 V left X lower still (-10.3 n UT at 0.6 VDD); a 0.3 V dip
+left X near VSS by the return but the return's swing (0.4 V) lifted it only to 0.26 V (sf_cold); a
+0.4 V dip left the core at some 1.5 % and it restarted by itself within 0.03 %.
+
+**Budget** (worst corner slow_cold unless said; the start-up's schematic as built):
+
+| stage | capacitance | current | constant or figure at the worst corner | budget | as built |
+|---|---|---|---|---|---|
+| X emptied of the fall's charge | XCX 200 fF, X on its top plate; 140 fC at 0.7 V | XRA (W/L 4) at VGS 0.5 to 0.8 V: some uA | X at VSS within 0.1 us of the supply's bottom (the junctions alone: -0.24 V after 5 us) | X within 2 n UT of VSS before the return | 0.000 V 0.5 us into the bottom (slow_cold, sf_cold) |
+| HOLD through the dropout | XCH 130 fF and XHC's, XLP's gates | XHC's charge; the junctions' leakage after | 0.09 to 0.15 V under VDD 100 us after a ramp; droops 46 to 54 mV in the fall | HOLD - VDD above the detector's trip at the bottom | 0.508 V (slow_cold) and 0.552 V (sf_cold) at 0 V; 0.535 and 0.578 V at 0.3 V |
+| LOSS, the detector | some 5 fF | XLP from HOLD against XLN, a quarter of the 1x side on NG | trips where NG has fallen 0.12 (fast_hot) to 0.3 V under its running level at 0.7 V, 0 to 0.1 V with VDD at 0.3 V (DC sweep) | fires after every dropout and dip that leaves the core under a hundredth of its current; never at a running core | fired in every stopped case; no static current (iq_lo 0.7497 uA against 0.750) |
+| X on the return | as above | | follows VDD until LOSS falls, then XCX's coupling | within 2 n UT of the cold start's X at 0.6 VDD, 10 us returns | -2.08 to +0.79 n UT over the six corners and both ranges |
+| the kick | PG 7.0 pF | XI as at a cold start | as at a cold start | K rises in every stopped 10 us return | every stopped case at every corner (no_kick_cases 0) |
+| X's leakage at ff, 70 C | | XRA off (LOSS at VSS, X 0.2 to 0.6 V): 0.4 to 0.8 pA out of X | XSP's least hold, gate at VDD: 85 to 88 pA into X | below XSP's hold | under 1 % of it (DC operating point) |
+| the chain | | | | <= 1 % at the return's end + 20 us, every case, corner, range, 10 us and 1 ms | 0.77 % worst (slow_cold, 10 us); 1 ms returns 0.004 % worst |
+
+In a 1 ms return the core may restart by itself during the slow rise, as it may in a 1 ms cold start;
+LOSS then falls and XSN empties X before the supply reaches 0.6 of its value, so the kick and X's
+figures are the budget of the 10 us returns only, and the row holds both.
+
+The 0.77 % at slow_cold is the comparator's own load: while X is up after the kick, XSW powers the
+replica XDR, whose DT body on NG draws from the core, and the outputs sit some 1 % high until XSN
+has emptied X (X at 0.32 V at the instant judged, at VSS some 30 us later). A cold start has the
+same load, hidden there by the core still rising (startup_settle 0.24 % low range at slow_cold).
+
+**Attempts** (worst settle over the five cases, low / high range, per corner; the kick in the cases
+that stopped the core; X at 0.6 VDD against the cold start, worst stopped case; "-" not run):
+
+| corner | as landed | 1: detector on VDD (XHC W/L 1, XLP 2/0.5, XLN 0.42/4 on VDD) | 2: the same, XHC W/L 8, XLP 8/0.5, XLN 0.42/8 | 3, built: XLN a DT copy on NG, XLP 1/1 DT, XHC W/L 8, XCH 8 x 8 |
+|---|---|---|---|---|
+| tt | 0.088 / 0.068 %; no kick in 2 stopped cases; X -7.9 n UT | 0.103 / 0.103 % | 0.103 / - % | 0.103 / 0.103 %; kicks; X -0.68 n UT |
+| slow_cold | 4.09 / 3.10 %; no kick in 3; X -10.3 | 0.764 / 0.760 % | 0.768 / - % | 0.768 / 0.763 %; kicks; X -2.08 |
+| slow_hot | 0.150 / 0.257 %; no kick in 2; X -6.2 | 0.166 / 0.151 % | 0.163 / - % | 0.166 / 0.150 %; kicks; X -0.69 |
+| fast_hot | 0.040 / 0.041 %; no kick in 2; X -4.5 | 0.041 / 0.042 % | 0.041 / - % | 0.041 / 0.042 %; kicks; X +0.79 |
+| sf_cold | 3.66 / 3.69 % (0.1 us fall); no kick in 2; X -9.8 | 1.22 / 1.22 % (0.3 V dip: no kick, LOSS at 15 to 60 mV) | 1.22 / - % (the same) | 0.212 / 0.212 %; kicks; X -0.50 |
+| sf_hot | 0.063 / 0.064 %; no kick in 1; X -5.5 | 0.070 / 0.072 % | 0.070 / - % | 0.070 / 0.072 %; kicks; X -1.85 |
+
+Attempts 1 and 2 read X as its peak on the return and "stopped" from the outputs (note 44), so their
+kick and X figures are not comparable and are left out; the settle figures are. Attempt 3 with 1 ms
+returns: 0.0002 to 0.0039 % over the twelve runs, no dead output.
+
+**What was spent** (the closure's allowances; the specification's limits stay):
+
+| figure | allowance | before | built (signoff sim, schematic start-up) |
+|---|---|---|---|
+| iq_lo (typical) | 0.90 uA | 0.750 uA | 0.7497 uA (fast_hot, unjudged: 1.0717 against 1.0718 uA) |
+| line_lo, line_hi | 4.7 % | 3.59 / 3.88 % | 3.59 / 3.88 % |
+| function_all | 30 % | 24.1 % | 24.06 % |
+| stability | 55 deg | 66.2 deg | 66.19 deg |
+| startup_settle (cold starts) | aim 1 % | 0.40 % | 0.39 % |
 
 ### The first start-up's attempts (before the redesign)
 
