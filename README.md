@@ -157,7 +157,13 @@ itself before the kick (R37's budget is about 2 n UT; Design notes). As built be
 same bench read 4.09 % (slow_cold) and 3.66 % (sf_cold, 0.1 us fall). The re-arm draws no static
 current (iq_lo 0.750 uA, as before it).
 
-The start-up's comparator ends the kick at TRIP_LINE
+The start-up's comparator ends the kick at 0.65 (tt), 0.71 (slow_cold), 0.71 (slow_hot), 0.60
+(fast_hot), 0.76 (sf_cold) and 0.76 (sf_hot) of the settled core current in DC, crossing once from
+0.05 to 5 x (`make detector`, doc/runs/detector.txt, the start-up, range selector and array
+extracted), inside design review R22's window of 0.6 to 0.85; the start-up's own row reads the same
+at its four corners with the other blocks as schematics. The REF driver's loop keeps 66.4 to
+80.1 deg of phase margin over the six corners and both ranges (`make stability-runs`,
+doc/runs/stability.txt, extracted blocks).
 
 At typical (function bench, tt, extracted blocks): each output 191.8 nA in the low range and
 1914.8 nA in the high range (0.96 x nominal; the corners' worst errors are then -24.0 % at
@@ -169,7 +175,16 @@ within 2 % of their new value 3.5 to 6.8 us after a rising RANGE edge and 7.9 to
 falling one (slow_cold the slowest), against phases of 70 to 90 us and the architecture's 50 us
 budget; range_sel's own row reads 3.1 to 6.6 us and 7.8 to 11.0 us over its four corners.
 
-CROSSINGS_LINE
+Crossings (`make crossings`, doc/runs/crossings.txt, the start-up, range selector and array
+extracted, the core schematic): function, compliance, stability, startup_settle, startup_dead and
+the dropout bench meet their rows at all eleven crossings (ff, ss with low resistors, ff with high
+resistors, sf and fs, at 0 and 70 C, 0.7 V, and tt at 70 C): 171 figures of 91 runs, all met.
+startup_settle after a 10 us ramp reads 0.04 to 0.58 % over the 22 runs and the dropout bench's 10 us
+returns 0.03 to 0.54 % (fs at 0 C the worst of both); the least phase margin is 58.7 deg (ss with low
+resistors at 0 C, low range); a RANGE edge settles in 3.7 to 6.7 us rising and 6.6 to 11.3 us
+falling. With one output held at 0 V the others move at most 0.19 %. The first run of this record
+found compliance at 100 % at ss with low resistors, 70 C: a bench that solved an operating point at
+0 V supply (Design notes, note 52), mended before this record.
 
 Records not made again since the start-up and the range selector were drawn, each labelled by its
 run: output current noise at typical (`make noise`, doc/runs/noise.txt; an estimate from ngspice's
@@ -274,33 +289,34 @@ no Icarus reset test and no OpenROAD flow.
 
 ## Run times
 
-Wall time of `signoff sim` of one run of each bench at tt (this machine, one thread, extracted
-array), and the number of runs that one `signoff run signoff/biasgen.toml` makes of it (design
-review R11). `signoff run signoff/mirror_array.toml` adds DRC, LVS, extraction, four runs of the
-array bench and its layout fault. Planted faults (tests/faults/): the start-up injector's drain
-on NG (caught by startup_dead), ptat_core's IREF unit with its lower device at the first core's
-width (caught by iout_lo; it moves the model's fitted n_0 by -20 %, doc/runs/fault_model.txt) and,
-in the array's configuration, the REF9 island merged into REF in the layout script (caught by LVS).
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, both sign-offs whole,
-the tests; run with an otherwise empty environment and the system Python first on PATH) took
-6 min 13 s on 8 cores; a working-tree `signoff run signoff/biasgen.toml` alone took
-6 min 15 s (its spec 277 s, its two planted faults 97 s), and `signoff run
-signoff/mirror_array.toml` 15 s. The one-run times in the table were measured before the start-up
-redesign and were not measured again; the counts are this configuration's.
+Wall time of `signoff sim` of one run of each bench at tt (this machine, one thread; the start-up,
+range selector and array extracted, which the times include), and the number of runs that one
+`signoff run signoff/biasgen.toml` makes of it (design review R11). The configurations of the drawn
+blocks add DRC, LVS and extraction and their own rows: the array four runs of its bench and its
+layout fault, the start-up four detector runs (3.1 s each), range_sel four range-change runs (6.5 s
+each) and its layout fault. Planted faults (tests/faults/): the start-up injector's drain on NG,
+drawn in layout/startup.py (caught by startup_dead), ptat_core's IREF unit with its lower device at
+the first core's width (caught by iout_lo; it moves the model's fitted n_0 by -20 %,
+doc/runs/fault_model.txt), the REF9 island merged into REF in the array's script and the pass gate's
+NMOS strapped to RANGE in range_sel's (both caught by LVS).
+A working-tree `signoff run signoff/biasgen.toml` took 8 min 3 s on 8 cores. The times marked
+"before the redesign" were measured before the start-up redesign and not again; the counts are this
+configuration's.
 
 | bench | one run (s) | runs in signoff run |
 |---|---|---|
-| function | 10.6 | 7 |
-| accuracy (both ranges) | 7.3 | 27 |
-| compliance (with its post script) | 4.9 | 16 |
-| rout (with its post script) | 7.5 | 16 |
-| mismatch | 6.1 | 40 |
-| line | 15.2 | 6 |
-| startup (1 ms ramp) | 17.6 | 24 |
-| stability (transient, op, two .ac, script) | 5.4 | 12 |
-| iq | 5.6 | 1 |
-| model (eight core runs, two knee sweeps, three whole-generator checks, fits) | 100 | 6 |
-| total | | 155, and 24 more for the planted start-up fault and 27 for the planted ptat_core fault |
+| function | 16.2 | 7 |
+| accuracy (both ranges) | 7.3 (before the redesign) | 27 |
+| compliance (with its post script) | 4.9 (before the redesign) | 16 |
+| rout (with its post script) | 7.5 (before the redesign) | 16 |
+| mismatch | 6.1 (before the redesign) | 40 |
+| line | 15.2 (before the redesign) | 6 |
+| startup (1 ms ramp) | 27.2 | 24 |
+| dropout (five dropouts; 10 us / 1 ms returns) | 25.0 / 21.7 | 24 |
+| stability (transient, op, two .ac, script) | 5.4 (before the redesign) | 12 |
+| iq | 5.6 (before the redesign) | 1 |
+| model (eight core runs, two knee sweeps, three whole-generator checks, fits) | 100 (before the redesign) | 6 |
+| total | | 179, and 24 more for the planted start-up fault and 27 for the planted ptat_core fault |
 
 ## Files
 

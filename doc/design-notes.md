@@ -124,7 +124,7 @@ Threshold (R22). Node W compares two currents:
   actual current: it sees PG, so a ramp that lifts NG while PG carries nothing reads as a dead core
   (note 24's case).
 While the core is below the threshold the replica wins and W is low; above it the copy wins and W
-rises to VDD. In DC the crossing lies at 0.60 to 0.71 of the settled core current at the six
+rises to VDD. In DC the crossing lies at 0.60 to 0.76 of the settled core current at the six
 corners of the sign-off, once from 0.05 to 5 x (bench detector, `make detector`,
 doc/runs/detector.txt). It sits low in R22's window on purpose: in a start-up W moves at the copy's excess
 over the replica and crosses the inverter's threshold 0.1 to 0.3 us after the DC crossing, while the
@@ -1426,10 +1426,18 @@ left X near VSS by the return but the return's swing (0.4 V) lifted it only to 0
 | X emptied of the fall's charge | XCX 200 fF, X on its top plate; 140 fC at 0.7 V | XRA (W/L 4) at VGS 0.5 to 0.8 V: some uA | X at VSS within 0.1 us of the supply's bottom (the junctions alone: -0.24 V after 5 us) | X within 2 n UT of VSS before the return | 0.000 V 0.5 us into the bottom (slow_cold, sf_cold) |
 | HOLD through the dropout | XCH 130 fF and XHC's, XLP's gates | XHC's charge; the junctions' leakage after | 0.09 to 0.15 V under VDD 100 us after a ramp; droops 46 to 54 mV in the fall | HOLD - VDD above the detector's trip at the bottom | 0.508 V (slow_cold) and 0.552 V (sf_cold) at 0 V; 0.535 and 0.578 V at 0.3 V |
 | LOSS, the detector | some 5 fF | XLP from HOLD against XLN, a quarter of the 1x side on NG | trips where NG has fallen 0.12 (fast_hot) to 0.3 V under its running level at 0.7 V, 0 to 0.1 V with VDD at 0.3 V (DC sweep) | fires after every dropout and dip that leaves the core under a hundredth of its current; never at a running core | fired in every stopped case; no static current (iq_lo 0.7497 uA against 0.750) |
-| X on the return | as above | | follows VDD until LOSS falls, then XCX's coupling | within 2 n UT of the cold start's X at 0.6 VDD, 10 us returns | -2.08 to +0.79 n UT over the six corners and both ranges |
+| X on the return | as above | | follows VDD until LOSS falls, then XCX's coupling | within 2 n UT of the cold start's X at 0.6 VDD, 10 us returns | -2.08 to +0.79 n UT over the six corners and both ranges (schematic start-up); -1.6 to +1.1 n UT with the start-up extracted (signoff run), but -2.97 n UT after the 0.3 V dip at slow_cold: missed by 1 n UT there (below) |
 | the kick | PG 7.0 pF | XI as at a cold start | as at a cold start | K rises in every stopped 10 us return | every stopped case at every corner (no_kick_cases 0) |
 | X's leakage at ff, 70 C | | XRA off (LOSS at VSS, X 0.2 to 0.6 V): 0.4 to 0.8 pA out of X | XSP's least hold, gate at VDD: 85 to 88 pA into X | below XSP's hold | under 1 % of it (DC operating point) |
-| the chain | | | | <= 1 % at the return's end + 20 us, every case, corner, range, 10 us and 1 ms | 0.77 % worst (slow_cold, 10 us); 1 ms returns 0.004 % worst |
+| the chain | | | | <= 1 % at the return's end + 20 us, every case, corner, range, 10 us and 1 ms | 0.77 % worst (slow_cold, 10 us, schematic start-up); 0.74 % in the signoff run with the start-up, range selector and array extracted; 1 ms returns 0.004 % worst; 0.03 to 0.54 % at the eleven crossings (make crossings) |
+
+X's budget missed at one case: after the 50 us dip to 0.3 V at slow_cold the core is left at 0.8 % of
+its current (-4.8 n UT on NG, just past the "stopped" line of a hundredth), and on the return it
+starts to recover by itself: NG rises, LOSS falls and XSN empties X before the supply reaches 0.6 of
+its value, so X reads -2.97 n UT there with the start-up extracted (-2.08 on its schematic). The kick
+still runs and the outputs are 0.36 % off 20 us after the return. Holding X up while the core recovers
+by itself would spend the detector's margin against firing on a running core (4 n UT at 0.7 V), so
+the budget stays missed there, and recorded.
 
 In a 1 ms return the core may restart by itself during the slow rise, as it may in a 1 ms cold start;
 LOSS then falls and XSN empties X before the supply reaches 0.6 of its value, so the kick and X's
