@@ -186,17 +186,21 @@ falling. With one output held at 0 V the others move at most 0.19 %. The first r
 found compliance at 100 % at ss with low resistors, 70 C: a bench that solved an operating point at
 0 V supply (Design notes, note 52), mended before this record.
 
-Records not made again since the start-up and the range selector were drawn, each labelled by its
-run: output current noise at typical (`make noise`, doc/runs/noise.txt; an estimate from ngspice's
+Records not made again since the start-up and the range selector were drawn, each labelled by
+its run: output current noise at typical (`make noise`, doc/runs/noise.txt; an estimate from ngspice's
 `.noise` at the operating point, schematic core, start-up and range selector with the extracted
 array), each output: low range 0.65 pA/rtHz at 1 kHz, 1.81 at 10 Hz, 197 pA rms from 1 Hz to
 100 kHz; high range 5.9 pA/rtHz at 1 kHz, 29.7 at 10 Hz, 1.67 nA rms over the same band (Design
 notes, Output noise). Mismatch, 200 fixed-seed samples at typical (`make mismatch-200`,
 doc/runs/mismatch_200.txt, extracted array): sigma 1.08 %, worst pair 2.82 % (sample 10), against
-the row's 2 %; the sign-off's 40 samples read 1.21 % with the three blocks extracted (1.05 % with the
-start-up as a schematic): the extracted netlists draw the mismatch of other device instances.
-PG's closed-loop constant, 3.31 us at slow_cold and 3.35 us at sf_cold (`make review-core`,
-doc/runs/core.txt, schematic), is the core's and was not measured again.
+the row's 2 %; the sign-off's 40 samples read 1.21 % with the three blocks extracted, against
+1.05 % with the start-up as a schematic and 1.13 % before this change (the cause was not run down: a
+fixed-seed draw follows the netlist's devices, which an extraction renames and orders anew).
+
+PG's closed-loop constant, with the start-up, range selector and array extracted (`signoff sim`,
+bench core, its probes on the schematic core): 3.35 us at slow_cold, 3.36 us at sf_cold and 3.19 us
+at slow_hot, against the 3.5 us budget (3.31 and 3.35 us on the schematics, `make review-core`,
+doc/runs/core.txt).
 
 Model (model bench in the sign-off run, each corner, fitted on the extracted blocks; Design notes,
 Model): against whole-generator runs at 0.75 V with outputs at 0.3 V at the corner's temperature
@@ -299,7 +303,9 @@ drawn in layout/startup.py (caught by startup_dead), ptat_core's IREF unit with 
 the first core's width (caught by iout_lo; it moves the model's fitted n_0 by -20 %,
 doc/runs/fault_model.txt), the REF9 island merged into REF in the array's script and the pass gate's
 NMOS strapped to RANGE in range_sel's (both caught by LVS).
-A working-tree `signoff run signoff/biasgen.toml` took 8 min 3 s on 8 cores. The times marked
+The whole CI run (`.ci/run` in a fresh clone with an empty HOME: build, the four sign-offs whole,
+the tests; run with an otherwise empty environment) took 9 min 38 s on 8 cores; a working-tree
+`signoff run signoff/biasgen.toml` alone took 8 min 3 s. The times marked
 "before the redesign" were measured before the start-up redesign and not again; the counts are this
 configuration's.
 

@@ -1466,13 +1466,16 @@ returns: 0.0002 to 0.0039 % over the twelve runs, no dead output.
 
 **What was spent** (the closure's allowances; the specification's limits stay):
 
-| figure | allowance | before | built (signoff sim, schematic start-up) |
-|---|---|---|---|
-| iq_lo (typical) | 0.90 uA | 0.750 uA | 0.7497 uA (fast_hot, unjudged: 1.0717 against 1.0718 uA) |
-| line_lo, line_hi | 4.7 % | 3.59 / 3.88 % | 3.59 / 3.88 % |
-| function_all | 30 % | 24.1 % | 24.06 % |
-| stability | 55 deg | 66.2 deg | 66.19 deg |
-| startup_settle (cold starts) | aim 1 % | 0.40 % | 0.39 % |
+| figure | allowance | before | built (signoff sim, schematic start-up) | signoff run, start-up, range selector and array extracted |
+|---|---|---|---|---|
+| iq_lo (typical) | 0.90 uA | 0.750 uA | 0.7497 uA (fast_hot, unjudged: 1.0717 against 1.0718 uA) | 0.7497 uA |
+| line_lo, line_hi | 4.7 % | 3.59 / 3.88 % | 3.59 / 3.88 % | 3.59 / 3.88 % |
+| function_all, iout | 30 % | 24.1 % | 24.06 % | 24.06 % |
+| mismatch_lo | 1.5 % | 1.13 % | 1.05 % (range_sel extracted) | 1.21 % |
+| stability, corners / crossings | 55 deg | 66.2 / 58.6 deg | 66.19 deg | 66.38 / 58.68 deg |
+| range change | 20 us | 10.5 us | not run | 10.6 us (function bench), 11.0 us (range_sel's row) |
+| startup_settle (cold starts) | aim 1 % | 0.40 % | 0.39 % | 0.30 %; 0.58 % at the crossings |
+| PG's constant | 3.5 us | 3.40 us | not run | 3.36 us (sf_cold) |
 
 ### The first start-up's attempts (before the redesign)
 
