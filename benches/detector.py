@@ -13,9 +13,9 @@ The core's devices are found by their connections in ptat_core, never by instanc
 extracted netlist is flat, renumbered and carries dummies, design review R34): the PMOS side is the
 chain of PMOS with gate on PG from the diode units (drain and gate on PG) up to VDD, the 1x side the
 NMOS with drain, gate and body on NG and its source elsewhere; a shorted device (drain = source) is a
-dummy and is skipped. The blocks that the configuration does not list (ptat_core with
-netlist/kit_fixes.spice, range_sel, mirror_array, startup) are taken from their schematics in
-netlist/, and the top from netlist/biasgen.spice, so the same script serves the generator's
+dummy and is skipped. The blocks that the configuration does not list are taken from the
+schematic files that the generator's configuration (signoff/biasgen.toml) gives them, and the top
+from netlist/biasgen.spice, so the same script serves the generator's
 configuration (four blocks listed) and the start-up's (the start-up alone, extracted).
 Prints I0, the kick's gate K at each x, the number of crossings of VDD / 2 and where the one
 crossing lies (trip_x: the kick ends above it). Row trip_x of signoff/startup.toml reads it at every
@@ -27,6 +27,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
@@ -47,14 +48,25 @@ def env(name):
     return command_env("detector", name)
 
 
-# blocks that the top netlist wires, each with its schematic file(s) in netlist/: taken from there
-# when the configuration's netlist lacks them (kit_fixes first: ptat_core uses res_xhigh_po_tc)
-BLOCKS = [
-    ("ptat_core", ["netlist/kit_fixes.spice", "netlist/ptat_core.spice"]),
-    ("startup", ["netlist/startup.spice"]),
-    ("range_sel", ["netlist/range_sel.spice"]),
-    ("mirror_array", ["netlist/mirror_array.spice"]),
-]
+# the generator's configuration: its [[cell]] entries name every block that the top netlist wires
+# and the schematic file(s) of each, taken from there when the netlist given lacks the block
+GENERATOR = "signoff/biasgen.toml"
+
+
+def generator_blocks(root):
+    """[(block, [schematic files])] of the generator's configuration, in its order."""
+    try:
+        with open(os.path.join(root, GENERATOR), "rb") as f:
+            cells = tomllib.load(f).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        fail("%s: %s" % (GENERATOR, e))
+    out = []
+    for c in cells:
+        files = c.get("schematic", [])
+        out.append((c["name"], [files] if isinstance(files, str) else list(files)))
+    if not out:
+        fail("%s lists no cell" % GENERATOR)
+    return out
 
 
 def has_subckt(text, name):
@@ -76,10 +88,11 @@ def subckt(text, name):
 
 
 def with_schematics(cells, root):
-    """The configuration's netlist with every block of BLOCKS that it lacks appended from its
-    schematic files in netlist/; (text, names of the blocks taken from netlist/)."""
+    """The configuration's netlist with every block of the generator's configuration that it lacks
+    appended from that block's schematic files; a file whose every subcircuit is there already
+    (kit_fixes, given with the core) is not added twice; (text, names of the blocks taken)."""
     out, taken = [cells.rstrip("\n")], []
-    for name, files in BLOCKS:
+    for name, files in generator_blocks(root):
         if has_subckt(cells, name):
             continue
         for rel in files:
@@ -88,7 +101,9 @@ def with_schematics(cells, root):
                     text = f.read()
             except OSError as e:
                 fail("block %s: %s" % (name, e))
-            if rel.endswith("kit_fixes.spice") and has_subckt("\n".join(out), "res_xhigh_po_tc"):
+            defined = [ln.split()[1] for ln in logical_lines(text)
+                       if ln.lower().split()[:1] == [".subckt"] and len(ln.split()) > 1]
+            if defined and all(has_subckt("\n".join(out), d) for d in defined):
                 continue
             out.append("* %s (schematic, %s)\n%s" % (name, rel, text.rstrip("\n")))
         if not has_subckt("\n".join(out), name):

@@ -189,6 +189,21 @@ def vline(cell, layer, x, y0, y1, w=0.3):
     box(cell, layer, x - w / 2, min(y0, y1), x + w / 2, max(y0, y1))
 
 
+def jump(cell, x, y0, y1):
+    """A metal-2 vertical at x from y0 to y1 with a via 1 and its pads at each end."""
+    via1(cell, x, y0)
+    vline(cell, "m2", x, y0, y1)
+    via1(cell, x, y1)
+
+
+def band(cell, xs, y):
+    """Diffusion columns' li at xs joined at y: an mcon on each and a metal-1 line 0.3 wide across
+    them, 0.145 past the outer ones (m1.5 over the mcon)."""
+    for x in xs:
+        mcon(cell, x, y)
+    hline(cell, "m1", min(xs) - 0.145, max(xs) + 0.145, y)
+
+
 def tap_col(cell, x, y):
     """An mcon on a column's li at (x, y) with a metal-1 pad (0.06 past it along y: m1.5)."""
     mcon(cell, x, y)

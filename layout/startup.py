@@ -25,10 +25,10 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from primitives import (COL, RES_S, box, g, gate_bar, hline, label, mcon, mim,  # noqa: E402
-                        mos, mos_columns, poly_contact, serpentine_extracted_length,
-                        serpentine_run_length, stack12, tap_col, tap_strip, via1, via3_stack,
-                        vline, write_gds)
+from primitives import (COL, RES_S, band, box, g, gate_bar, hline, jump,  # noqa: E402
+                        label, mcon, mim, mos, mos_columns, poly_contact,
+                        serpentine_extracted_length, serpentine_run_length, stack12, tap_col,
+                        tap_strip, via1, via3_stack, vline, write_gds)
 
 # ---------------------------------------------------------------------------------------------
 # Floor plan (y upward from the bottom VSS tap strip; x from the deep n-well's left n-well edge)
@@ -404,15 +404,11 @@ def draw_wiring(top, by):
     (x,) = cols_of(xra, "VDD")
     tap_col(top, x, Y_N - 1.7)
     hline(top, "m1", x - 0.115, 23.65, Y_N - 1.7)
-    via1(top, 23.65, Y_N - 1.7)
-    vline(top, "m2", 23.65, Y_N - 1.7, yv)
-    via1(top, 23.65, yv)
+    jump(top, 23.65, Y_N - 1.7, yv)
 
     # NG: the island's bar and tap (draw_devices) to the left edge, metal 2 down to T1, T1 to XSN
     ng_y = g((ng_tap[1] + ng_tap[3]) / 2)
-    via1(top, NG_X, ng_y)
-    vline(top, "m2", NG_X, ng_y, T1)
-    via1(top, NG_X, T1)
+    jump(top, NG_X, ng_y, T1)
     hline(top, "m1", NG_X - 0.15, xsn["gates"][-1][1] + 0.16, T1)
     # ... XIN's drain: its column's li down to the tap's li
     (x,) = cols_of(xin, "NG")
@@ -422,22 +418,16 @@ def draw_wiring(top, by):
     (x,) = cols_of(xi, "PG")
     hline(top, "m1", NG_X - 0.15, x + 0.16, T2)
     tap_col(top, x, xi["y0"] + 0.21)
-    via1(top, x, xi["y0"] + 0.21)
-    vline(top, "m2", x, xi["y0"] + 0.21, T2)
-    via1(top, x, T2)
+    jump(top, x, xi["y0"] + 0.21, T2)
 
     # X: a metal-1 band at Y_N - 1 from XSN's drain to XRA's source; XSW's gate (T1) and XSP's
     # drain reach it in metal 2; XCX's top plate lands on XSP's drain
     yx = Y_N - 1.0
     xa = cols_of(xsn, "X")[0]
     (xb,) = cols_of(xra, "X")
-    for x in (xa, xb):
-        mcon(top, x, yx)
-    hline(top, "m1", xa - 0.145, xb + 0.145, yx)
+    band(top, (xa, xb), yx)
     xg = g(sum(xsw["gates"][0]) / 2)
-    via1(top, xg, T1)
-    vline(top, "m2", xg, T1, yx)
-    via1(top, xg, yx)
+    jump(top, xg, T1, yx)
     x, ys = x_stack(by)
     mcon(top, x, ys)
     via3_stack(top, x, ys)
@@ -465,9 +455,7 @@ def draw_wiring(top, by):
         for y in ys:
             mcon(top, x, y)
         box(top, "m1", x - 0.115, ys[0] - 0.145, x + 0.115, yw)
-    via1(top, xw, yw)
-    vline(top, "m2", xw, yw, T1)
-    via1(top, xw, T1)
+    jump(top, xw, yw, T1)
 
     # RD: the island's band (Y_DR + 1.5) over XDR's outer columns to the right edge, metal 2 down
     # to the serpentine's last head
@@ -500,21 +488,15 @@ def draw_wiring(top, by):
     # LOSS: XLN's drain along Y_L over the island to XLP's drain, metal 2 down to XRA's gate (T1)
     (xa,) = cols_of(xln, "LOSS")
     (xb,) = cols_of(xlp, "LOSS")
-    for x in (xa, xb):
-        mcon(top, x, Y_L)
-    hline(top, "m1", xa - 0.145, xb + 0.145, Y_L)
+    band(top, (xa, xb), Y_L)
     xg = g(sum(xra["gates"][0]) / 2)
-    via1(top, xg, Y_L)
-    vline(top, "m2", xg, Y_L, T1)
-    via1(top, xg, T1)
+    jump(top, xg, Y_L, T1)
 
     # HOLD: XLP's source to XHC's, a stack up to metal 4 between them, a metal-4 strap down the
     # right edge to XCH's top plate
     (xa,) = cols_of(xlp, "HOLD")
     (xb,) = cols_of(xhc, "HOLD")
-    for x in (xa, xb):
-        mcon(top, x, Y_L)
-    hline(top, "m1", xa - 0.145, xb + 0.145, Y_L)
+    band(top, (xa, xb), Y_L)
     via3_stack(top, HOLD_STACK_X, Y_L)
 
 
