@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """stability: phase margin of the REF line driver's loop, in the range of the row's hi_range.
 
-Probes the follower in the netlist that signoff gives (Design notes, Bench harness).
+Cuts the loop between DREF and REF in the netlist that signoff gives, where every branch from
+DREF to REF passes: the follower and the Cc-Rz series side by side (Design notes, Bench harness).
 """
 
 import os
@@ -34,36 +35,110 @@ def env(name):
     return command_env("stability", name)
 
 
-def insert_probe(netlist_text):
-    """The netlist with the follower's source moved to PROBE_NET and the probe added.
+class Cut:
+    """What insert_probe moved to PROBE_NET: the follower's devices (fingers count one each), the
+    compensation's series branches, and the wire capacitors from DREF's side to REF."""
 
-    The follower is the NMOS in mirror_array with drain VDD, gate IREF and source REF; its
-    source goes to PROBE_NET, and VLPZ (V(REF) - V(PROBE_NET)) with ILPZ into REF, both zero at
-    DC, close the loop again. Nothing else changes. Returns (netlist, followers found)."""
-    lines = logical_lines(netlist_text)
-    out, inside, found = [], False, 0
-    for line in lines:
-        tok = line.split()
-        low = [t.lower() for t in tok]
-        if low[:2] == [".subckt", "mirror_array"]:
-            inside = True
-        elif inside and low[:1] == [".ends"]:
-            if found == 0:
-                fail("no follower (NMOS with drain VDD, gate IREF, source REF) in mirror_array")
-            out.append("VLPZ REF %s DC 0 AC {lpv}" % PROBE_NET)
-            out.append("ILPZ 0 REF DC 0 AC {lpi}")
-            inside = False
-        elif inside and tok and low[0][0] in "xm" and len(tok) > 5 and "nfet" in line.lower():
-            d, g, s = low[1], low[2], low[3]
-            if g == "iref" and {d, s} == {"vdd", "ref"}:
-                k = 1 if d == "ref" else 3
-                tok[k] = PROBE_NET
-                line = " ".join(tok)
-                found += 1
-        out.append(line)
-    if found == 0:
+    def __init__(self):
+        self.followers = 0
+        self.compensation = 0
+        self.coupling = 0
+
+
+PASSIVES = ("cap_mim", "cap_vpp", "res_")    # the kit's capacitors and resistors (subcircuits)
+
+
+def element(tok):
+    """(kind, the token positions of its two ends) of an instance line's tokens, kind 'nfet',
+    'passive' (a kit capacitor or resistor, or a C or R element) or None. A kit instance's model
+    is its last token without '='; a kit resistor's third node is its body."""
+    name = tok[0].lower()
+    if name[0] in "cr" and len(tok) >= 4:
+        return "passive", (1, 2)
+    if name[0] not in "xm":
+        return None, ()
+    plain = [k for k, t in enumerate(tok) if "=" not in t]
+    model = tok[plain[-1]].lower()
+    if "nfet" in model and plain[-1] >= 4:
+        return "nfet", (1, 2, 3)
+    if any(p in model for p in PASSIVES) and plain[-1] >= 3:
+        return "passive", (1, 2)
+    return None, ()
+
+
+def insert_probe(netlist_text):
+    """The netlist with every branch that drives REF from DREF moved to PROBE_NET, and the probe
+    added. Returns (netlist, Cut).
+
+    In mirror_array, REF is driven from DREF (IREF) by two branches side by side: the follower
+    (the NMOS with drain VDD, gate IREF and source REF, in one device or in fingers) and the
+    compensation, Cc in series with Rz (kit capacitors and resistors joined through nets of the
+    block's own). DREF's side is IREF and those inner nets; the cut moves the follower's source,
+    the REF end of each series branch and each wire capacitor between DREF's side and REF onto
+    PROBE_NET, so that every path from DREF to REF passes the probe. VLPZ (V(REF) - V(PROBE_NET))
+    with ILPZ into REF, both zero at DC, close the loop again. Found by connections, so that an
+    extracted, renumbered array serves as well as the schematic. Inline comments are dropped from
+    the copy. A netlist without the array, its follower or a compensation branch fails the bench."""
+    # inline comments ('$' after a blank) go first, line by line, as ngspice reads them
+    lines = logical_lines("\n".join(re.sub(r"\s\$.*$", "", l) for l in netlist_text.splitlines()))
+    start = next((k for k, l in enumerate(lines) if [t.lower() for t in l.split()[:2]]
+                  == [".subckt", "mirror_array"]), None)
+    if start is None:
         fail("no .subckt mirror_array in $SIGNOFF_NETLIST")
-    return "\n".join(out) + "\n", found
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].split()[:1]
+                and lines[k].split()[0].lower() == ".ends"), None)
+    if end is None:
+        fail("mirror_array has no .ends")
+    ports = {t.lower() for t in lines[start].split()[2:] if "=" not in t}
+
+    # the block's devices: (line index, tokens, kind, the ends' token positions)
+    devices = []
+    for k in range(start + 1, end):
+        tok = lines[k].split()
+        if tok and tok[0][0] not in "*.+":
+            kind, ends = element(tok)
+            if kind:
+                devices.append((k, tok, kind, ends))
+
+    # DREF's side: IREF and the inner nets reached from it through the kit's passives
+    side, grew = {"iref"}, True
+    while grew:
+        grew = False
+        for k, tok, kind, ends in devices:
+            if kind != "passive" or tok[0][0].lower() in "cr":
+                continue
+            a, b = (tok[e].lower() for e in ends)
+            for here, there in ((a, b), (b, a)):
+                if here in side and there not in side and there not in ports:
+                    side.add(there)
+                    grew = True
+
+    cut = Cut()
+    for k, tok, kind, ends in devices:
+        low = [t.lower() for t in tok]
+        if kind == "nfet":
+            d, g, s = (low[e] for e in ends)
+            if g == "iref" and {d, s} == {"vdd", "ref"}:
+                tok[1 if d == "ref" else 3] = PROBE_NET
+                cut.followers += 1
+            else:
+                continue
+        else:
+            a, b = (low[e] for e in ends)
+            if "ref" not in (a, b) or not ({a, b} - {"ref"}) <= side or a == b:
+                continue
+            tok[ends[0] if a == "ref" else ends[1]] = PROBE_NET
+            if tok[0][0].lower() in "cr":
+                cut.coupling += 1
+            else:
+                cut.compensation += 1
+        lines[k] = " ".join(tok)
+    if cut.followers == 0:
+        fail("no follower (NMOS with drain VDD, gate IREF, source REF) in mirror_array")
+    if cut.compensation == 0:
+        fail("no compensation branch (kit capacitors or resistors from IREF to REF) in mirror_array")
+    lines[end:end] = ["VLPZ REF %s DC 0 AC {lpv}" % PROBE_NET, "ILPZ 0 REF DC 0 AC {lpi}"]
+    return "\n".join(lines) + "\n", cut
 
 
 HARNESS = """\
@@ -112,7 +187,7 @@ def main():
     if hi not in (0, 1):
         fail("hi_range must be 0 or 1, not %s" % hi)
     with open(netlist) as f:
-        cells, n_follower = insert_probe(f.read())
+        cells, cut = insert_probe(f.read())
     with open(os.path.join(wdir, "cells_probe.spice"), "w") as f:
         f.write(cells)
     command_workdir(wdir, ROOT)
@@ -171,7 +246,9 @@ def main():
         dead = not in_range(i_op, NOMINAL["hi" if hi else "lo"])
     except MeasureError as e:
         fail(str(e))
-    print("followers_probed = %d" % n_follower)
+    print("followers_probed = %d" % cut.followers)
+    print("compensation_probed = %d" % cut.compensation)
+    print("coupling_probed = %d" % cut.coupling)
     print("ugf_khz = %.5g" % (m.ugf_hz / 1e3))
     print("loop_dc_db = %.4g" % (20 * np.log10(m.dc_gain)))
     # one loop, so pm_deg is its margin; an output out of 0.5 to 1.5 x nominal fails it

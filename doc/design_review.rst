@@ -5,7 +5,7 @@ The findings are those of the design review of the plan (R1 to R14), of its seco
 S2 below: the second review's cases 1 and 2) and of the review of the first build and of the plan
 for the drawn array and the model (R15 to R20), and of the review of the start-up and REF driver
 redesign plan (R21 to R24), of the start-up closure (R25 to R31), and of the review of the closure's
-landing: the dropout and the drawing plan (R32 to R37). Severity: *high*, a row fails or the circuit does
+landing: the dropout and the drawing plan (R32 to R37), and a finding on the stability bench (R38). Severity: *high*, a row fails or the circuit does
 not work; *medium*, a figure could be wrong or unguarded; *low*, a record or a document is missing.
 
 Sources of the figures: "signoff run" is the whole sign-off of CI (``make signoff``), in which every
@@ -196,8 +196,8 @@ recorded in doc/runs/. Each result names its run and netlist.
        PMOS units) and made the REF loop two to four times faster (R25 to R29)
      - ``make stability-runs`` (doc/runs/stability.txt): the REF loop's UGF and phase margin on
        the extracted array; startup_settle (signoff run)
-     - extracted array, signoff run: UGF 85 to 167 kHz, phase margin 66.2 to 80.0 degrees
-       (23.7 to 45.8 kHz, 60.9 to 65.7 before the closure); startup_settle 0.40 % worst
+     - extracted array, signoff run: UGF 130 to 231 kHz, phase margin 52.1 to 61.7 degrees, the
+       whole loop cut (R38; UGF 23.7 to 45.8 kHz before the closure); startup_settle 0.40 % worst
        (slow_cold, high range, 10 us ramp; 3.00 % before the closure, 20.0 % before the
        redesign), met
    * - R18
@@ -330,8 +330,9 @@ recorded in doc/runs/. Each result names its run and netlist.
      - the stability bench at slow_cold and ss_rlow_0c, low range, for each candidate and attempt
        (Design notes, Start-up closure); the stability row (signoff run), ``make stability-runs``,
        ``make crossings``
-     - extracted array: 66.2 to 80.0 deg at 85 to 167 kHz at the six corners, 58.6 deg least at
-       the crossings (ss_rlow_0c, low range), against 55 deg; met
+     - extracted array, the whole loop cut (R38): 52.1 to 61.7 deg at 130 to 231 kHz at the six
+       corners, 45.6 deg least at the crossings (ss_rlow_0c, low range), against 55 deg: missed in
+       the low range (the row's 45 deg met)
    * - R29
      - the stage budgets, each met at its limit, missed the row
      - high
@@ -427,3 +428,9 @@ recorded in doc/runs/. Each result names its run and netlist.
        -2.97 n UT (the core, left at 0.8 %, recovers by itself first; its outputs 0.36 % at 20 us):
        about 2 n UT missed there by 1; XRA draws 0.4 to 0.8 pA from X against XSP's 85 pA least
        hold (signoff run, extracted start-up; Design notes, Restart after a supply dropout)
+   * - R38
+     - the stability probe left Cc-Rz closed: margins read 13 to 17 deg high
+     - medium
+     - every branch from DREF to REF cut
+     - tests/test_stability_probe.py; stability row; ``make crossings``
+     - 52.1 deg least (corners), 45.6 (crossings); met

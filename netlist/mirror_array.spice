@@ -130,7 +130,7 @@ XMS4 REF REF9 VSS REF9 sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=2
 * ---- DREF ahead of the leg: a right-half-plane zero at gm(leg)/Cc. Rz > 1/gm(leg) moves it into the
 * ---- left half plane, and above 1/(Rz Cc) the follower holds REF through Rz with gm(F) gm(leg) Rz
 * ---- of extra conductance, for no current. 1/gm(leg) goes as the core's R, so Rz is of R's kind.
-XCC IREF CCX sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6  $ 1.75 pF (1.56 to 1.95): UGF 84 to 177 kHz, closed-loop poles 98 kHz and up at slow_cold; 1.5 pF gave 54 deg at ss_rlow_0c, 2 pF a real pole at 88 kHz
+XCC IREF CCX sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6  $ 1.75 pF (1.56 to 1.95): UGF 130 to 231 kHz, margin 52 to 62 deg over the corners and 45.6 at ss_rlow_0c, low range (whole loop cut); closed-loop poles 98 kHz and up at slow_cold; 1.5 pF read 54 deg at ss_rlow_0c with the follower alone cut (Design notes, note 53), 2 pF a real pole at 88 kHz
 XRZ CCX REF VSS sky130_fd_pr__res_high_po w=0.35 l=640  $ about 620 kOhm (2 R of the core) in high_po: zero 1/(Cc (Rz - 1/gm(leg))) near 150 kHz; 0.83 and 1.07 MOhm left a slow real pole at 72 and 54 kHz
 * ---- cascode bias: replica diode cascode on the replica bottoms; drain and gate are CB (IBIAS)
 XCR IBIAS IBIAS NR IBIAS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ W/L 0.28 at about 3.8 units: 50 x an output cascode's density

@@ -122,7 +122,7 @@ the margin is against the specification's limit (or the project's own bar).
 | line_hi | <= 5 % | 3.88 % | slow_cold | 1.12 points | met | extracted blocks |
 | startup_settle: 20 us after 10 us and 1 ms ramps | <= 2 % | 0.30 % | slow_cold, high, 10 us | 1.70 points | met | extracted blocks |
 | startup_dead: outputs left below 10 % | 0 | 0 | all 24 runs | - | met | extracted blocks |
-| stability: REF driver loop phase margin | >= 45 deg | 66.4 deg | fast_hot, low | 21.4 deg | met | extracted blocks |
+| stability: REF driver loop phase margin | >= 45 deg | 52.1 deg | slow_cold, low | 7.1 deg | met | extracted blocks |
 | iq_lo: quiescent current, low range, typical | <= 1 uA | 0.750 uA | tt | 0.250 uA | met | extracted blocks |
 | model_lo: Python model against transistors, low range | <= 3 % | 0.54 % | sf_hot | 2.5 points | met | model against extracted blocks |
 | model_hi: the same, high range | <= 3 % | 0.68 % | sf_hot | 2.3 points | met | model against extracted blocks |
@@ -161,9 +161,11 @@ The start-up's comparator ends the kick at 0.65 (tt), 0.71 (slow_cold), 0.71 (sl
 (fast_hot), 0.76 (sf_cold) and 0.76 (sf_hot) of the settled core current in DC, crossing once from
 0.05 to 5 x (`make detector`, doc/runs/detector.txt, the start-up, range selector and array
 extracted), inside design review R22's window of 0.6 to 0.85; the start-up's own row reads the same
-at its four corners with the other blocks as schematics. The REF driver's loop keeps 66.4 to
-80.1 deg of phase margin over the six corners and both ranges (`make stability-runs`,
-doc/runs/stability.txt, extracted blocks).
+at its four corners with the other blocks as schematics. The REF driver's loop, cut where every path
+from DREF to REF passes (the follower and the Cc-Rz series together), keeps 52.1 to 61.7 deg of
+phase margin at 130 to 231 kHz over the six corners and both ranges, the low range the least (52.1
+to 55.0 deg; stability row of the sign-off run, extracted blocks; `make stability-runs` records the
+four locked corners in doc/runs/stability.txt).
 
 At typical (function bench, tt, extracted blocks): each output 191.8 nA in the low range and
 1914.8 nA in the high range (0.96 x nominal; the corners' worst errors are then -24.0 % at
@@ -180,8 +182,8 @@ extracted, the core schematic): function, compliance, stability, startup_settle,
 the dropout bench meet their rows at all eleven crossings (ff, ss with low resistors, ff with high
 resistors, sf and fs, at 0 and 70 C, 0.7 V, and tt at 70 C): 171 figures of 91 runs, all met.
 startup_settle after a 10 us ramp reads 0.04 to 0.58 % over the 22 runs and the dropout bench's 10 us
-returns 0.03 to 0.54 % (fs at 0 C the worst of both); the least phase margin is 58.7 deg (ss with low
-resistors at 0 C, low range); a RANGE edge settles in 3.7 to 6.7 us rising and 6.6 to 11.3 us
+returns 0.03 to 0.54 % (fs at 0 C the worst of both); the least phase margin is 45.6 deg (ss with low
+resistors at 0 C, low range), 0.55 deg above the row's limit, and 50.6 deg at 70 C; a RANGE edge settles in 3.7 to 6.7 us rising and 6.6 to 11.3 us
 falling. With one output held at 0 V the others move at most 0.19 %. The first run of this record
 found compliance at 100 % at ss with low resistors, 70 C: a bench that solved an operating point at
 0 V supply (Design notes, note 52), mended before this record.
@@ -362,5 +364,8 @@ the extracted netlist, the model and the core bench finding its devices by their
 well). Stage budgets missed where their rows are not, each recorded in the design notes:
 V(DREF) - V(REF) at the ramp's end, and REF 8 us after the kick's release at slow_cold and sf_cold in
 the low range (Start-up settling, Start-up closure); X's level after the 0.3 V dip at slow_cold,
--2.97 n UT against about 2 (Restart after a supply dropout). The start-up's DC trip at fast_hot,
+-2.97 n UT against about 2 (Restart after a supply dropout); the REF loop's phase margin of 55 deg at
+every corner and crossing, missed in the low range at every corner (52.1 deg least, slow_cold) and at
+nine of the eleven crossings (45.6 deg at ss with low resistors, 0 C, where the row's 45 deg holds by
+0.55 deg; Design notes, The REF loop's probe). The start-up's DC trip at fast_hot,
 0.604 of the core current, lies 0.004 inside the lower edge of design review R22's window.

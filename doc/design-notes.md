@@ -219,8 +219,10 @@ between 60 and 75 kHz" that limited the margin. XRZ, larger than 1 / gm(leg), mo
 the left half plane, and above 1 / (Rz Cc) the follower holds REF through Rz at no current cost;
 1 / gm(leg) goes as the core's R, so Rz is of R's resistor kind (about 2 R). An Rz much larger pulls
 a slow real closed-loop pole towards its zero (0.83 and 1.07 MOhm left real poles at 72 and 54 kHz).
-With 1.75 pF the loop crosses at 84 to 177 kHz with at least 58.9 deg of margin at every corner and
-crossing (schematic array; the drawn array's figures are in the results), and its slowest
+Cut where every path from DREF to REF passes (note 53), the loop with 1.75 pF crosses at 130 to
+231 kHz with 52.1 to 61.7 deg of margin over the six corners and both ranges, the low range the
+lower, and 45.6 deg at ss_rlow_0c, low range (stability row of the sign-off run and make crossings,
+extracted blocks); its slowest
 closed-loop constant is 1.2 to 1.6 us at the cold corners, against 2.9 to 3.5 us with 8 pF. REF9,
 behind range_sel's pass gate (about 266 kOhm at W/L 57 on some 2 pF), was a secondary pole near
 320 kHz (180 kHz at ss_rlow_0c); the pass gate is now ten times wider.
@@ -319,7 +321,8 @@ a channel with every gate contact and the RB and RANGE tracks. The pass gate XTN
 left, each 20 fingers of 10 um, REF9 on the 11 outer columns and REF on the 10 inner; their bands
 join on two metal-2 verticals on the left edge, where REF and REF9 face the array. XTP stays: without
 it the falling RANGE edge at 0.6 V took 25.1 us against 18.4 us at slow_cold, and the phase margin
-moved by under half a degree (signoff sim, function and stability at slow_cold and sf_cold).
+moved by under half a degree (signoff sim, function and stability at slow_cold and sf_cold; the
+follower alone cut, note 53).
 
 ### Wire loads and well parasitics
 
@@ -488,14 +491,19 @@ What each bench runs and prints (a `<k>` is output 1 to 4):
   K crosses VDD / 2 (design review R22). A kick off at x = 0.05, no crossing or several fail it.
 - **stability** (stability): a script, benches/stability.py. The REF driver's loop lies inside
   mirror_array, so it takes the block's netlist as signoff gives it ($SIGNOFF_NETLIST: the
-  schematic, or the extraction once drawn), finds the follower (the NMOS with drain VDD, gate IREF
-  and source REF), moves its source onto a new net REF_LPX and puts a loop probe between REF_LPX and
-  REF: VLPZ (V(REF) - V(REF_LPX)) and ILPZ into REF, both zero at DC (note 5). A transient from a
+  schematic, or the extraction once drawn) and cuts it where every path from DREF to REF passes
+  (notes 5 and 53). Found by their connections, the follower (the NMOS with drain VDD, gate IREF and
+  source REF, in 50 fingers once extracted), the REF end of the Cc-Rz series (kit capacitors and
+  resistors from IREF through the block's own nets) and any wire capacitor from IREF or those nets
+  to REF move onto a new net REF_LPX; a loop probe between REF_LPX and REF, VLPZ (V(REF) -
+  V(REF_LPX)) and ILPZ into REF, both zero at DC, closes the loop again. A netlist without the
+  follower or the series branch fails the bench. A transient from a
   10 us ramp settles the generator in the range of the row's hi_range; an operating point with its
   final node voltages as .nodeset must give the same four currents within 1 % (a self-biased circuit
   has more than one operating point); two .ac runs inject Vz = 1, then Iz = 1, and measure.loopgain
   forms the loop gain (Tian) and its margin. It prints pm_deg (the least over the loops: one loop),
-  ugf_khz, loop_dc_db, op_vs_tran_pct, followers_probed and the operating point's four currents;
+  ugf_khz, loop_dc_db, op_vs_tran_pct, followers_probed, compensation_probed, coupling_probed (the
+  devices that the cut moved) and the operating point's four currents;
   pm_deg is 0 if an output is out of its window. Any simulation or measurement failure exits
   non-zero.
 - **iq** (iq_lo: typical, 0.8 V, 27 C): low range, with the generator's VSS pin returned to ground
@@ -690,7 +698,8 @@ it. e_j is 0.15 % at 27 C and 2.2 % at 70 C at tt.
    lies inside mirror_array, so a probe between ptat_core's IREF and mirror_array's IREF measures
    only the core's output impedance. Fix: the stability bench is a script that moves the
    follower's source onto a new net in the netlist that it is given and puts the probe there
-   (benches/stability.py); it also works on an extracted netlist.
+   (benches/stability.py); it also works on an extracted netlist. That cut left the Cc-Rz branch
+   closed (note 53).
 
 ## PTAT core and start-up
 
@@ -725,7 +734,8 @@ it. e_j is 0.15 % at 27 C and 2.2 % at 70 C at tt.
     alone damped too little. Fix: the sink is half a unit on REF and four units on REF9, the pass
     gates are 10 times wider, and a MIM capacitor across the follower (DREF to REF) adds
     gm(leg) x Cc to the damping; the stability bench read 59 to 64 degrees at every corner on the
-    schematic, and reads 61.0 to 65.7 degrees on the extracted array (doc/runs/stability.txt).
+    schematic and 61.0 to 65.7 degrees on the extracted array, both with the follower alone cut
+    (note 53).
 14. **DREF too high at 0.7 V.** At slow, cold in the high range DREF reached 0.67 V, the IREF
     PMOS lost saturation and the output read 44 % low. Fix: bottoms at W/L 4 (12/3) for a lower
     REF, the follower at W/L 200 and its sink at half a unit: DREF 0.555 V, the IREF PMOS 145 mV
@@ -892,7 +902,8 @@ it. e_j is 0.15 % at 27 C and 2.2 % at 70 C at tt.
 
 ## Start-up closure
 
-35. **The REF loop's margin was set by a right-half-plane zero and REF's own 10 pF.** The two-node
+35. **The REF loop's margin was set by a right-half-plane zero and REF's own 10 pF** (every margin in
+    this note read with the follower alone cut, note 53). The two-node
     equation of the loop (REF 2.5 pF) predicted 85 deg against 64.5 deg measured, and with Cc halved
     and the sinks doubled the margin fell to 44 to 46 deg (design review R28). Loading the
     candidates one at a time at slow_cold and ss_rlow_0c, low range (stability bench, schematic
@@ -1011,6 +1022,34 @@ it. e_j is 0.15 % at 27 C and 2.2 % at 70 C at tt.
     it. Fix: `uic` in benches/compliance.sp and benches/rout.sp, a power-up from all nodes at 0 as the
     harness says; 0.46 / 0.45 % at that crossing.
 
+## The REF loop's probe
+
+53. **The stability bench cut the follower alone, and read the REF loop's margin 13 to 17 deg
+    high.** It moved only the follower's sources onto the probe net. The compensation, XCC from DREF
+    to CCX and XRZ from CCX to REF, stayed on REF beside the follower, and so did the extracted wire
+    capacitors IREF-REF (16 fF) and CCX-REF (22 fF): the loop REF -> leg -> DREF -> Cc-Rz -> REF was
+    never opened, and pm_deg was the follower's return ratio with that path closed, not the loop's
+    gain; the probe's own test even held XCC on REF. A linear copy of the loop in
+    tests/test_stability_probe.py (the leg and follower as transconductances, gm 6 and 2.5 uS, REF
+    10 pF, Cc and Rz as built) shows it: the return ratio of the leg's gm has 52.3 deg, the whole cut
+    reads the same, the follower's cut 65.5 deg. Fix: benches/stability.py moves every branch from
+    DREF's side to REF onto the probe net, found by connections: the follower's 50 fingers, XRZ's
+    REF end and the two wire capacitors. A second cut, the ten reference-leg drains lifted off DREF
+    (hand-edited copies of the bench's decks), read 52.52 against 52.55 deg at fast_hot and 45.59
+    against 45.55 deg at ss_rlow_0c, low range. Figures, start-up, range selector and array
+    extracted:
+
+    | run | low range | high range | before (follower cut) |
+    |---|---|---|---|
+    | sign-off run, stability row, six corners | 52.13 (slow_cold) to 54.99 deg at 139 to 198 kHz | 57.47 to 61.73 deg at 130 to 231 kHz | 66.38 to 80.12 deg |
+    | make crossings, eleven crossings | 45.55 (ss_rlow_0c), 50.59 (ss_rlow_70c), 51.98 to 56.62 deg | 55.76 to 61.62 deg | 58.68 deg least |
+
+    The row's 45 deg is met everywhere, at ss_rlow_0c by 0.55 deg. The closure's budget of 55 deg
+    at every corner and crossing (Start-up closure, the chain's budget) is missed in the low range
+    at every corner and at nine of the eleven crossings; no circuit was changed for this. Every
+    phase margin in these notes from before this note was read with the follower's cut, and is
+    labelled so where it stands.
+
 ## Start-up settling (row startup_settle)
 
 The row asks every output within 2 % of its final value 20 us after the supply ramp ends, after
@@ -1036,7 +1075,7 @@ slow_cold (ss, res high, 0.7 V, 0 C) and sf_cold (sf, 0.7 V, 0 C), as planned an
 | the detector's trip | | the copy: a full side | x_trip 0.76 / 0.82 of the settled core current | once, at 0.6 to 0.85 | one crossing at every corner, 0.66 to 0.82 (make detector) |
 | the kick's charge after the trip, C(PG) n UT ln(1.3 / x_trip) | 18 pF | about 2.6 uA (injector at slow_cold) | 0.30 / 0.25 pC: W must swing within 0.1 us | no output over 1.3 x after the ramp's end | 2.1 to 3.9 x at slow_cold, 1.2 to 1.5 x at sf_cold, up to 10.3 x at slow_hot: the core runs on past the trip while NG catches up |
 | Cc's charge, V(DREF) - V(REF) | Cc 8 pF (the array's XCC), REF 2.5 pF | the follower's, through XRC while K is high | settled 232 / 192 mV | within 3 n UT (92 / 92 mV) of settled at the ramp's end | 48 / 27 mV at the ramp's end (the pre-charge still runs), within budget 5 us later (259 / 161 mV) |
-| the REF loop | Cc 8 pF, REF 2.5 pF, DREF 0.3 pF | leg IREF, follower 70 to 95 nA | UGF 23 to 46 kHz, about 5 us | UGF >= 80 kHz, margin >= 55 deg | unchanged: the array is not redrawn (margin 60.9 deg least) |
+| the REF loop | Cc 8 pF, REF 2.5 pF, DREF 0.3 pF | leg IREF, follower 70 to 95 nA | UGF 23 to 46 kHz, about 5 us | UGF >= 80 kHz, margin >= 55 deg | unchanged: the array is not redrawn (margin 60.9 deg least, follower cut, note 53) |
 | the chain | | | | <= 1 % at the ramp's end + 20 us, every corner, both ranges | 0.26 to 3.00 %, three of the 12 10 us runs over 2 % |
 
 What may be spent, as built: iq_lo 0.744 uA (allowance 0.75, 0.535 before); line_hi 4.15 % (margin
@@ -1228,7 +1267,8 @@ array, 10 us ramp (times from the ramp's end; "final" is the run's end):
   after the release, outputs 10.6 x at +1 us.
 
 **The REF loop's limiting pole** (design review R28; note 35). Stability bench at slow_cold and
-ss_rlow_0c, low range, schematic array, phase margin (deg) / UGF (kHz), one candidate at a time:
+ss_rlow_0c, low range, schematic array, phase margin (deg) / UGF (kHz) with the follower alone cut
+(note 53), one candidate at a time:
 
 | change | slow_cold | ss_rlow_0c |
 |---|---|---|
@@ -1259,7 +1299,7 @@ unless it says otherwise:
 | PG at the kick's release | PG 7.0 pF; NG 4.4 pF | XI: about 0.7 uA at slow_cold (L = 4), W's delay 0.1 to 0.3 us | PG moves some 0.1 V/us, 3 n UT/us | within n UT ln 2 (0.69) | -1.21 to -0.11 n UT: tt -1.21, sf_hot -0.69, the rest -0.53 or nearer (pg_release_nut) |
 | V(DREF) - V(REF) at the ramp's end | Cc 1.75 pF behind Rz, DREF 0.9 pF | IREF, once the core runs | Rz Cc 1.1 us; 230 mV in some 2.3 us at 150 nA | within 1.5 n UT | missed at most 10 us runs (-8.0 to -0.2 n UT, vcc_end_nut): at the slow corners the kick still runs at the ramp's end (0.1 to 3.3 us after it), and no pre-charge is left (note 39) |
 | REF 8 us after the release | REF 10 to 12 pF | the follower and sinks, 85 to 95 nA | closed-loop constant 1.2 to 1.6 us at the cold corners (schematic array) | within 0.1 n UT | within 0.07 n UT in 10 of the 12 10 us runs; -0.52 (slow_cold, low range) and -0.44 n UT (sf_cold, low range): REF starts low when Cc is not yet charged, and catches up by 20 us (ref_8us_nut) |
-| REF loop | REF 10 to 12 pF; Cc 1.75 pF; Rz 620 kOhm | leg IREF, follower 85 to 95 nA | the zero at gm(leg)/Cc and REF's pole (above) | phase margin >= 55 deg at every corner and crossing | 66.2 to 80.0 deg at 85 to 167 kHz over the six corners (sign-off run); 58.6 deg least at the crossings (ss_rlow_0c, low range; make crossings) |
+| REF loop | REF 10 to 12 pF; Cc 1.75 pF; Rz 620 kOhm | leg IREF, follower 85 to 95 nA | the zero at gm(leg)/Cc and REF's pole (above) | phase margin >= 55 deg at every corner and crossing | missed in the low range: 52.1 to 61.7 deg at 130 to 231 kHz over the six corners (sign-off run), 52.1 to 55.0 deg in the low range; 45.6 deg least at the crossings (ss_rlow_0c, low range; make crossings), below 55 deg at nine of the eleven in the low range (the whole loop cut, note 53) |
 | outputs after the ramp's end | | | | peak <= 2 x final | 1.00 to 1.50 x (i<k>_peak_over_final) |
 | the chain | | | | <= 1 % at the ramp's end + 20 us | 0.04 to 0.40 % (10 us), 0.0002 to 0.004 % (1 ms) |
 
@@ -1267,7 +1307,9 @@ Two stage budgets are missed where the chain is not: Cc's charge at the ramp's e
 after the release at the two cold corners in the low range. Both follow from leaving REF to the loop
 with Cc uncharged while the core is still below its threshold; the stages were derived (R29) for an
 8 pF Cc and a 24 to 46 kHz loop, each met at its limit, and the 3.4 us PG and the 1.2 to 1.6 us REF
-loop leave the chain at 0.40 % worst. PG's release is over its budget at tt (-1.21 n UT, its kick ending while the supply still ramps) and,
+loop leave the chain at 0.40 % worst. The REF loop's margin, read with the whole loop cut (note
+53), misses its 55 deg in the low range at every corner (52.1 deg least) and at nine crossings
+(45.6 deg at ss_rlow_0c); the row's 45 deg is met. PG's release is over its budget at tt (-1.21 n UT, its kick ending while the supply still ramps) and,
 by 0.001 n UT, at sf_hot.
 
 **Attempts.** Each with its figures at the six corners and ff_rhigh_0c, fs_0c and ss_rlow_0c: settle
@@ -1278,12 +1320,12 @@ high range); line (low / high). All are `signoff sim` runs of the whole generato
 
 **Attempt 1: the REF driver** (Cc 1.75 pF with a 620 kOhm nulling resistor, the pass gate 10 x
 wider; the landed core and start-up, its clamp and pre-charge included; schematic array; iq_lo
-0.743 uA). The loop is two to four times faster and keeps 59.4 deg at ss_rlow_0c, but the landed
+0.743 uA). The loop is two to four times faster and keeps 59.4 deg at ss_rlow_0c (follower cut), but the landed
 pre-charge, sized for 8 pF, now drives DREF near VDD through the small Cc: at release REF stands
 well above final and the outputs peak at up to 17.5 x; slow_cold's low range, slow_hot and
 ff_rhigh_0c's high range still miss.
 
-| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg; follower cut, note 53) | line lo / hi (%) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.14 / 1.10 | 6.23 / 3.34 | -1.61 / -1.59 | -250 / -120 (188 / 190) | -0.21 / -0.05 | - | 0 | 69.8 / 72.2 | 2.45 / 2.61 |
 | slow_cold | 2.14 / 1.62 | 10.72 / 6.18 | -0.89 / -0.88 | 324 / 326 (229 / 230) | -0.32 / +0.01 | - | 0 | 70.6 / 74.2 | 3.16 / 3.68 |
@@ -1300,7 +1342,7 @@ and array, extracted; iq_lo 0.750 uA). PG's constant falls from 5.97 to 3.37 us 
 but the kick, sized for the old PG, now ends 2 n UT past final at the cold corners, Cc holds 55 of
 237 mV at the ramp's end (slow_cold, high range), and slow_cold's high range reads 6.78 %.
 
-| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg; follower cut, note 53) | line lo / hi (%) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.07 / 0.10 | 2.06 / 2.41 | -1.68 / -1.68 | 242 / 244 (190 / 195) | +0.11 / +0.13 | - | 0 | 65.6 / 63.5 | 2.13 / 2.38 |
 | slow_cold | 2.03 / 6.78 | 1.34 / 1.39 | -2.03 / -2.03 | 53 / 55 (233 / 237) | -0.67 / -1.93 | - | 0 | 64.3 / 65.6 | 2.82 / 3.88 |
@@ -1317,7 +1359,7 @@ comparator's replica W/L 8, the redesign's kick; schematic array; iq_lo 0.749 uA
 0.17 %; rejected because the comparator's DC crossing fell to 0.06 to 0.11 of the core current, below
 the detector bench's 0.05 at slow_cold and fast_hot (note 37).
 
-| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg; follower cut, note 53) | line lo / hi (%) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.04 / 0.03 | 1.01 / 1.23 | +0.01 / +0.01 | 148 / 210 (189 / 191) | +0.01 / +0.01 | 0.000 | 0 | 69.6 / 72.2 | 2.14 / 2.33 |
 | slow_cold | 0.01 / 0.01 | 1.00 / 1.09 | -0.63 / -0.61 | 72 / 70 (230 / 231) | -0.06 / +0.07 | 0.003 | 0 | 70.2 / 74.3 | 2.82 / 3.60 |
@@ -1355,7 +1397,7 @@ tt run ends past final in every variant, its kick ending while the supply still 
 0.749 uA). The sign-off run's figures on the drawn array are in the chain's budget above and in the
 README.
 
-| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg; follower cut, note 53) | line lo / hi (%) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.13 / 0.12 | 1.07 / 1.35 | -1.21 / -1.21 | 176 / 213 (189 / 191) | +0.03 / +0.03 | 0.001 | 0 | 69.6 / 72.2 | 2.14 / 2.33 |
 | slow_cold | 0.30 / 0.38 | 1.01 / 1.05 | -0.11 / -0.11 | 65 / 62 (230 / 231) | -0.12 / +0.05 | 0.004 | 0 | 70.2 / 74.3 | 2.82 / 3.60 |
@@ -1371,7 +1413,7 @@ README.
 two stacked switches while K is high; schematic array). Cc near its settled value at the ramp's end
 at the cold corners, but the low range over-driven (note 39); dropped.
 
-| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg) | line lo / hi (%) |
+| corner | settle 10 us, low / high (%) | peak over final, low / high | PG at release (n UT), low / high | V(DREF) - V(REF) at the ramp's end, low / high (settled), mV | REF 8 us after release (n UT) | settle 1 ms, worst (%) | dead | phase margin low / high (deg; follower cut, note 53) | line lo / hi (%) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.61 / 0.08 | 9.42 / 2.66 | -1.21 / -1.21 | -220 / 129 (189 / 191) | -0.34 / +0.02 | - | 0 | - / - | - / - |
 | slow_cold | 22.75 / 0.35 | 4.72 / 1.79 | -0.10 / -0.11 | 209 / 206 (230 / 231) | -0.49 / -0.23 | - | 0 | - / - | - / - |
@@ -1392,7 +1434,7 @@ at the cold corners, but the low range over-driven (note 39); dropped.
 | line_lo, line_hi, six corners | 4.7 % | 4.01 / 4.15 % | 4.00 / 4.13 % | 3.59 / 3.88 % | 3.59 / 3.88 % (sf_cold / slow_cold) |
 | iout_lo, iout_hi, function_all | 30 % | 26.4 % | not run | 24.35 % (tt, slow_cold, fast_hot grids) | 24.1 % (fast_hot) / 24.0 % (slow_cold) / 24.1 % |
 | mismatch_lo | 1.5 % | 1.27 % | not run | not run | 1.13 % |
-| stability, every corner and crossing | 55 deg | 58.5 deg | 59.4 deg (schematic) | 58.1 deg | 66.2 deg at the corners; 58.6 deg at the crossings |
+| stability, every corner and crossing | 55 deg | 58.5 deg | 59.4 deg (schematic) | 58.1 deg | missed: 52.1 deg at the corners, 45.6 deg at the crossings (the whole loop cut, note 53; the earlier columns and the closure's sign-off read the follower alone: 66.2 and 58.6 deg) |
 | range change | 20 us | 16.4 us | 6.7 / 11.1 us at slow_cold (schematic) | not run | 3.5 to 6.8 us rising, 7.9 to 10.5 us falling |
 | 1 ms ramp, startup_dead | met | met | not run / met | not run / met | 0.004 % worst; no dead output |
 
@@ -1472,7 +1514,7 @@ returns: 0.0002 to 0.0039 % over the twelve runs, no dead output.
 | line_lo, line_hi | 4.7 % | 3.59 / 3.88 % | 3.59 / 3.88 % | 3.59 / 3.88 % |
 | function_all, iout | 30 % | 24.1 % | 24.06 % | 24.06 % |
 | mismatch_lo | 1.5 % | 1.13 % | 1.05 % (range_sel extracted) | 1.21 % |
-| stability, corners / crossings | 55 deg | 66.2 / 58.6 deg | 66.19 deg | 66.38 / 58.68 deg |
+| stability, corners / crossings | 55 deg | 66.2 / 58.6 deg (follower cut) | 66.19 deg (follower cut) | missed: 52.13 / 45.55 deg (the whole loop cut, note 53; 66.38 / 58.68 deg with the follower's) |
 | range change | 20 us | 10.5 us | not run | 10.6 us (function bench), 11.0 us (range_sel's row) |
 | startup_settle (cold starts) | aim 1 % | 0.40 % | 0.39 % | 0.30 %; 0.58 % at the crossings |
 | PG's constant | 3.5 us | 3.40 us | not run | 3.36 us (sf_cold) |
