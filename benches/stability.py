@@ -49,12 +49,12 @@ PASSIVES = ("cap_mim", "cap_vpp", "res_")    # the kit's capacitors and resistor
 
 
 def element(tok):
-    """(kind, the token positions of its two ends) of an instance line's tokens, kind 'nfet',
-    'passive' (a kit capacitor or resistor, or a C or R element) or None. A kit instance's model
-    is its last token without '='; a kit resistor's third node is its body."""
+    """(kind, the token positions of its ends) of an instance line's tokens: 'nfet' (drain, gate,
+    source), 'kit' (a kit capacitor or resistor), 'wire' (a C or R element), or None. A kit
+    instance's model is its last token without '='; a kit resistor's third node is its body."""
     name = tok[0].lower()
     if name[0] in "cr" and len(tok) >= 4:
-        return "passive", (1, 2)
+        return "wire", (1, 2)
     if name[0] not in "xm":
         return None, ()
     plain = [k for k, t in enumerate(tok) if "=" not in t]
@@ -62,7 +62,7 @@ def element(tok):
     if "nfet" in model and plain[-1] >= 4:
         return "nfet", (1, 2, 3)
     if any(p in model for p in PASSIVES) and plain[-1] >= 3:
-        return "passive", (1, 2)
+        return "kit", (1, 2)
     return None, ()
 
 
@@ -105,7 +105,7 @@ def insert_probe(netlist_text):
     while grew:
         grew = False
         for k, tok, kind, ends in devices:
-            if kind != "passive" or tok[0][0].lower() in "cr":
+            if kind != "kit":
                 continue
             a, b = (tok[e].lower() for e in ends)
             for here, there in ((a, b), (b, a)):
@@ -118,17 +118,16 @@ def insert_probe(netlist_text):
         low = [t.lower() for t in tok]
         if kind == "nfet":
             d, g, s = (low[e] for e in ends)
-            if g == "iref" and {d, s} == {"vdd", "ref"}:
-                tok[1 if d == "ref" else 3] = PROBE_NET
-                cut.followers += 1
-            else:
+            if g != "iref" or {d, s} != {"vdd", "ref"}:
                 continue
+            tok[1 if d == "ref" else 3] = PROBE_NET
+            cut.followers += 1
         else:
             a, b = (low[e] for e in ends)
-            if "ref" not in (a, b) or not ({a, b} - {"ref"}) <= side or a == b:
+            if a == b or "ref" not in (a, b) or ({a, b} - {"ref"}).pop() not in side:
                 continue
             tok[ends[0] if a == "ref" else ends[1]] = PROBE_NET
-            if tok[0][0].lower() in "cr":
+            if kind == "wire":
                 cut.coupling += 1
             else:
                 cut.compensation += 1
@@ -162,6 +161,16 @@ Co4 out4 0 1p
 Ro4 out4 c4 1k
 Vc4 c4 0 0.5
 """
+
+
+def loop_margin(pv, pi, array="xdut.xarr"):
+    """The loop's Margin from the two .ac plots of the probe inside the array instance ARRAY
+    (its path in the deck; REF is the net of the instance above it)."""
+    top = array.rpartition(".")[0]
+    ref = "v(%s.ref)" % top if top else "v(ref)"
+    tv = voltage_ratio(pv["v(%s.%s)" % (array, PROBE_NET.lower())], pv[ref])
+    ti = current_ratio(pi["i(v.%s.vlpz)" % array])
+    return margin(np.real(pv.scale), tian(tv, ti))
 
 
 def run(deck, name, cwd):
@@ -239,10 +248,7 @@ def main():
     try:
         pv = read_plot(os.path.join(wdir, "inject_v.raw"), "AC")
         pi = read_plot(os.path.join(wdir, "inject_i.raw"), "AC")
-        f = np.real(pv.scale)
-        tv = voltage_ratio(pv["v(xdut.xarr.%s)" % PROBE_NET.lower()], pv["v(xdut.ref)"])
-        ti = current_ratio(pi["i(v.xdut.xarr.vlpz)"])
-        m = margin(f, tian(tv, ti))
+        m = loop_margin(pv, pi)
         dead = not in_range(i_op, NOMINAL["hi" if hi else "lo"])
     except MeasureError as e:
         fail(str(e))

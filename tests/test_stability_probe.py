@@ -7,12 +7,12 @@ where a cut of the follower alone reads 13 deg too much."""
 
 import importlib.util
 import os
-import subprocess
 
 import numpy as np
 import pytest
+from conftest import make_raw_cases
 
-from measure.loopgain import current_ratio, margin, tian, voltage_ratio
+from measure.loopgain import margin
 from measure.raw import read_plot
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -201,22 +201,17 @@ def return_ratio(f):
 
 
 def probe_margin(cells, folder):
-    """Phase margin of the loop probed in CELLS: the bench's two injections through ngspice."""
+    """(frequencies, Margin) of the loop probed in CELLS: the bench's two injections through
+    ngspice, read as the bench reads them."""
     os.makedirs(folder)
     with open(os.path.join(folder, "cells.spice"), "w") as f:
         f.write(cells)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\n")
     for what, lpv, lpi in (("inject_v", 1, 0), ("inject_i", 0, 1)):
-        with open(os.path.join(folder, what + ".sp"), "w") as f:
-            f.write(HARNESS % dict(what=what, lpv=lpv, lpi=lpi, rd=1 / G_D, cd=C_D, rl=1 / G_L, cl=C_L))
-        r = subprocess.run(["ngspice", "-b", what + ".sp"], cwd=folder, capture_output=True, text=True)
-        assert r.returncode == 0, r.stdout + r.stderr
+        make_raw_cases.ngspice(HARNESS % dict(what=what, lpv=lpv, lpi=lpi, rd=1 / G_D, cd=C_D,
+                                              rl=1 / G_L, cl=C_L), folder)
     pv = read_plot(os.path.join(folder, "inject_v.raw"), "AC")
     pi = read_plot(os.path.join(folder, "inject_i.raw"), "AC")
-    f = np.real(pv.scale)
-    t = tian(voltage_ratio(pv["v(xarr.ref_lpx)"], pv["v(ref)"]), current_ratio(pi["i(v.xarr.vlpz)"]))
-    return f, margin(f, t)
+    return np.real(pv.scale), stability.loop_margin(pv, pi, "xarr")
 
 
 def test_known_loop_read_whole(tmp_path):
