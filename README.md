@@ -356,10 +356,10 @@ tests/     pytest tests; blocks.py (what the layout tests share); cases/ (inputs
 
 ## What is open
 
-`signoff/pending`, which CI prints, is empty: every row of the specification is met in the sign-off
-of the four configurations, and every part and fault that it asks for is built. The core
-(ptat_core) is not drawn: it is simulated as its schematic with estimated wire loads and well
-junctions, and drawing it is the next step (design review R33 to R35: its resistor's restored TC in
+`signoff/pending`, which CI prints, holds one row, ptat_core: every row of the specification is met
+in the sign-off of the four configurations, but the core is not drawn, so its own configuration
+(its locked corners are in signoff/ptat_core.limits.toml) does not exist yet. It is simulated as its
+schematic with estimated wire loads and well junctions, and drawing it is the next step (design review R33 to R35: its resistor's restored TC in
 the extracted netlist, the model and the core bench finding its devices by their connections, NG's
 well). Stage budgets missed where their rows are not, each recorded in the design notes:
 V(DREF) - V(REF) at the ramp's end, and REF 8 us after the kick's release at slow_cold and sf_cold in
